@@ -1,0 +1,173 @@
+"""Drawing kit for SPRIG cells"""
+
+import json
+import os
+from pathlib import Path
+
+import klayout.db as db
+
+from sprig import KIT
+
+RULES_JSON = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+
+
+class DrawError(Exception):
+    pass
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DrawError("PDK_ROOT is not set; it must point at the folder that holds ihp-sg13g2")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise DrawError(f"{path} does not exist")
+    return path
+
+
+def load_rules():
+    path = kit_root() / RULES_JSON
+    try:
+        rules = json.loads(path.read_text())["drc_rules"]
+    except (OSError, ValueError, KeyError) as error:
+        raise DrawError(f"{path}: cannot read the kit's rule values ({error})") from None
+    return rules
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+class Canvas:
+    """One cell being drawn, in um, on the kit's layers"""
+
+    def __init__(self, layout, cell, template, rules):
+        self.layout = layout
+        self.cell = cell
+        self.template = template
+        self.rules = rules
+        self.layers = {name: layout.layer(*pair) for name, pair in template["layers"].items()}
+        self.pins = {}
+
+    # basic shapes
+    def box(self, layer, x0, y0, x1, y1):
+        if x1 < x0:
+            x0, x1 = x1, x0
+        if y1 < y0:
+            y0, y1 = y1, y0
+        shape = db.Box(um(x0), um(y0), um(x1), um(y1))
+        self.cell.shapes(self.layers[layer]).insert(shape)
+        return (x0, y0, x1, y1)
+
+    def polygon(self, layer, points):
+        shape = db.Polygon([db.Point(um(x), um(y)) for x, y in points])
+        self.cell.shapes(self.layers[layer]).insert(shape)
+
+    def activ(self, x0, y0, x1, y1):
+        return self.box("activ", x0, y0, x1, y1)
+
+    def poly(self, x0, y0, x1, y1):
+        return self.box("gatpoly", x0, y0, x1, y1)
+
+    def metal(self, x0, y0, x1, y1):
+        return self.box("metal1", x0, y0, x1, y1)
+
+    def gate(self, x, y0, y1, length=None):
+        half = (length or self.rules["Gat_a"]) / 2
+        return self.poly(x - half, y0, x + half, y1)
+
+    # contacts
+    def contact(self, x, y):
+        half = self.rules["Cnt_a"] / 2
+        return self.box("cont", x - half, y - half, x + half, y + half)
+
+    def diffusion_contacts(self, x, y0, y1, metal=True, most=None, align="center"):
+        """Contacts on Activ spanning y0..y1, with a Metal1 strip over them
+
+        most caps the number of contacts, which then sit at the top or bottom
+        of the Activ when align says so, to leave Metal1 room above or below.
+        """
+        size = self.rules["Cnt_a"]
+        pitch = size + self.rules["Cnt_b"]
+        inset = self.rules["Cnt_c"]
+        room = (y1 - y0) - 2 * inset
+        if room < size - 1e-9:
+            raise DrawError(f"no room for a contact between y {y0} and {y1}")
+        count = int((room - size) / pitch + 1e-9) + 1
+        if most:
+            count = min(count, most)
+        span = (count - 1) * pitch
+        if align == "top":
+            first = y1 - inset - size / 2 - span
+        elif align == "bottom":
+            first = y0 + inset + size / 2
+        else:
+            first = (y0 + y1) / 2 - span / 2
+        for index in range(count):
+            self.contact(x, first + index * pitch)
+        low = first - size / 2
+        high = first + (count - 1) * pitch + size / 2
+        if not metal:
+            return None
+        cap = self.rules["M1_c1"]
+        return self.metal(x - size / 2, low - cap, x + size / 2, high + cap)
+
+    def poly_contact(self, x, y, cap="y"):
+        """Contact on GatPoly with its pad; cap says where Metal1 takes its end enclosure"""
+        half = self.rules["Cnt_a"] / 2
+        pad = half + self.rules["Cnt_d"]
+        end = self.rules["M1_c1"]
+        self.contact(x, y)
+        self.poly(x - pad, y - pad, x + pad, y + pad)
+        if cap == "x":
+            return self.metal(x - half - end, y - half, x + half + end, y + half)
+        return self.metal(x - half, y - half - end, x + half, y + half + end)
+
+    # pins
+    def pin(self, name, x0, y0, x1, y1, label=True):
+        self.box("metal1", x0, y0, x1, y1)
+        self.box("metal1_pin", x0, y0, x1, y1)
+        self.pins.setdefault(name, []).append((min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+        if label:
+            text = db.Text(name, db.Trans(um((x0 + x1) / 2), um((y0 + y1) / 2)))
+            self.cell.shapes(self.layers["metal1_text"]).insert(text)
+
+    # row frame
+    def row(self, width):
+        t = self.template
+        height = t["row"]["height"]
+        site = t["row"]["site_width"]
+        if abs(width / site - round(width / site)) > 1e-6:
+            raise DrawError(f"width {width} is not a whole number of {site} um sites")
+
+        # boundary and wells
+        self.box("boundary", 0, 0, width, height)
+        well = t["nwell"]
+        self.box("nwell", -well["overhang_x"], well["y"][0], width + well["overhang_x"], well["y"][1])
+        psd = t["pmos_psd"]
+        self.box("psd", -psd["overhang_x"], psd["y"][0], width + psd["overhang_x"], psd["y"][1])
+
+        # taps under the rails
+        taps = t["taps"]
+        self.activ(0, *taps["substrate_activ_y"][:1], width, taps["substrate_activ_y"][1])
+        overhang = taps["psd_overhang_x"]
+        self.box("psd", -overhang, taps["substrate_psd_y"][0], width + overhang, taps["substrate_psd_y"][1])
+        self.activ(0, taps["nwell_activ_y"][0], width, taps["nwell_activ_y"][1])
+        size = self.rules["Cnt_a"]
+        x = taps["contact_x0"]
+        while x + size <= width - taps["contact_x0"] + 1e-9:
+            for y0, y1 in (taps["vss_contact_y"], taps["vdd_contact_y"]):
+                self.box("cont", x, y0, x + size, y1)
+            x += taps["contact_pitch"]
+
+        # rails
+        self.pin("VSS", 0, t["rails"]["vss_y"][0], width, t["rails"]["vss_y"][1])
+        self.pin("VDD", 0, t["rails"]["vdd_y"][0], width, t["rails"]["vdd_y"][1])
+
+    def strap(self, x, y0, y1, rail):
+        """Metal1 from a source contact strip to its rail"""
+        half = self.rules["Cnt_a"] / 2
+        rails = self.template["rails"]
+        if rail == "VSS":
+            return self.metal(x - half, sum(rails["vss_y"]) / 2, x + half, y1)
+        return self.metal(x - half, y0, x + half, sum(rails["vdd_y"]) / 2)
