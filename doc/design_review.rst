@@ -1,0 +1,114 @@
+Design review
+=============
+
+Before any design work, the SPRIG architecture went through a design review.
+The reviewers had only the requirements and the architecture, and their task was to break it.
+They worked concrete cases through it step by step, recomputed its budgets, and reported only the faults that they could show with a failing case.
+The cases were worked from the kit's files, the OpenROAD-flow-scripts platform scripts and small ngspice runs with stand-in sizes.
+Their figures are therefore not figures of the project's cells.
+The architecture was then fixed as each row of the table below says.
+
+Every finding must be covered by a test or run in the project.
+Today only sp_tgmux2_1 and sp_xnx2_1 are drawn, and ``signoff run signoff/central.toml`` runs the drawn checks on them (drc, abutment, lvs, pex, lef and original).
+Most covering tests depend on a later part of the work, and the last column names that part.
+When you change the architecture, the change goes through the same review and its findings are added to this table.
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 14 27 8 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1 Skew cannot be measured on Table 1
+     - From cleared registers, vectors 1 to 3 of Table 1 of the dual carry adder paper leave every sum at 0000, and in vectors 4 to 6 no stage carry-in moves.
+       A failed measurement voids the whole bench run at that corner.
+     - high
+     - The skew has its own sequence (the architecture, section Vectors and matched delays).
+       A = FFFF and B = 0000 are held and only CI toggles, so every stage carry, sum and carry-out moves on both edges.
+       Table 1 is kept for correctness and worst delay.
+     - The skew bench, and a test that the sequence moves every sum and stage carry in a logic model (planned with the adder core benches; not built yet).
+   * - R2 Carry buffer inside the skew
+     - The carry passes through sp_tgmux2_2 and sp_cbuf_4, the sum through sp_tgmux2_1 alone.
+       Stand-in runs gave +87 to +176 ps at the slow corner, and sg13g2_buf_4 alone takes 134 to 155 ps there at 1 fF.
+     - high
+     - The skew is taken at the multiplexer outputs (sp_tgmux2_2 against sp_tgmux2_1), where a stand-in gave 9 ps.
+       The buffer delay is reported beside it.
+       The specification's limits stay at ±50 ps binding and ±20 ps stretch.
+     - The rows skew_latest and skew_earliest of the skew bench (planned with the adder core benches; not built yet).
+   * - R3 OpenSTA halves the TG carry chain delay
+     - The carry chain of the 5-bit stage (driver, four carry TGs and the sp_tgmux2_2 TG) took 995 ps in ngspice at the slow corner, but 486 ps as the sum of ramp-driven per-cell arcs, which is what NLDM gives.
+       The per-cell arcs check cannot see this.
+     - high
+     - The block period and the delays of the comparison study are taken from ngspice on the extracted block, with OpenSTA beside them.
+       A project check fails when OpenSTA's last-stage path differs from ngspice by more than 25%, and while the gap stands it is a listed miss with its ratio.
+       The work on sp_dca_1 studies restoring stages in the chain.
+     - The check of OpenSTA against ngspice and its listed miss (planned with the csla16 block flow and the transistor run of ``sprig vectors``; not built yet).
+   * - R4 Characterisation and CI over budget
+     - sp_dfrbp4_1 needs 1,227 to 4,107 transients for one corner at about 2 s each, which is 41 to 137 minutes against the 12 minutes first budgeted.
+       The first per-cell figures added up to 156 core-minutes of characterisation, or 78 minutes on a 2-core machine.
+     - high
+     - Every bit of a flip-flop is simulated in each transient, and constraints are bisected to 2 ps on the kit's 4 by 4 grid.
+       Budgets are in core-minutes, with 240 for all of ``make check`` and 30 for a 4-bit flip-flop at two corners.
+       In CI the transistor run of the block is at the typical corner only, and the signoff benches use the adder core without registers.
+       Measured times are printed by the scripts and given in each closing note.
+     - The step times printed during ``make check`` and the closing notes.
+       The ``sprig`` commands print their step times today.
+       The characterisation budgets can be checked once the characteriser exists (not built yet).
+   * - R5 Platform ignores ADDITIONAL_LIBS, tracks swapped
+     - With ADDITIONAL_LIBS set, ``make print-LIB_FILES`` listed the kit's Liberty alone, and Yosys stopped with "unknown module 'sp_dca_1'".
+       The shipped make_tracks.tcl puts Metal1 at 0.48 um and Metal2 at 0.42 um.
+     - high
+     - The sprig Liberty is passed as ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, with CORNERS = typ slow.
+       A project MAKE_TRACKS sets 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (the architecture, section Block flow).
+     - A test that the flow log reads the sprig Liberty and that OpenSTA reports a path through sp_dca_1 (planned with the csla16_central block flow; not built yet).
+   * - R6 Global placement deletes sp_cbuf_4
+     - ORFS calls remove_buffers when GPL_TIMING_DRIVEN is 1 (the default), and a kit buffer in the same position was removed ("Removed 1 buffers").
+       Without sp_cbuf_4 the block no longer uses every cell, and the carry is not restored between stages.
+     - high
+     - Every ``sp_`` instance gets set_dont_touch before global placement.
+       With it, the same case reported "Removed 0 buffers".
+     - A test that the final database holds as many of each sprig cell as the RTL (planned with the csla16_central block flow; not built yet).
+   * - R7 Central run needs all ten cells
+     - csla16 uses six non-central cells, and ``signoff`` takes the subcircuits of a bench or routed block from the configuration's cells or the kit.
+       signoff/central.toml therefore could not pass before all ten cells existed.
+     - medium
+     - The generator also writes csla16_central from the central cells and kit cells (the architecture, section Stage and block).
+       Its first bit of each stage is sp_dca_1 with CI1 low and CI2 high, the stage carry is sp_tgmux2_1 with sg13g2_buf_4, and every register is sp_dfrbp4_1.
+       signoff/central.toml routes that block, and the adder benches belong to signoff/sprig.toml.
+     - The routed check of signoff/central.toml (planned with the csla16_central block flow; not built yet).
+   * - R8 Pending rows open the gate
+     - A run whose only failures are pending rows ends SIGNOFF OPEN with exit status 0.
+       A rule that the full run starts only after the central run passes was therefore always met.
+     - medium
+     - A project test fails CI when signoff/sprig.toml lists a non-central cell while the last central run is not SIGNOFF PASS.
+     - That test, with a case for each verdict (planned with the CI gate, before the first non-central cell enters signoff/sprig.toml; not built yet).
+   * - R9 Flip-flop width limits below kit density
+     - At the kit's 34 transistors in 29 sites, a 4-bit flip-flop with one shared clock stage (124 transistors) needs about 106 sites before its larger clock driver.
+       The first limit was 104 sites.
+     - medium
+     - The specification's binding width is that of the kit flip-flops replaced (58, 116, 120 and 152 sites).
+       The stretch row is 90% of it (52, 104, 108 and 136 sites).
+     - The width rows of the specification, which are measured once the flip-flops are drawn (not drawn yet).
+   * - R10 Scan chain loads Q unevenly
+     - If the chain inside sp_sdfrbp4_1 is taken from Q, bits 0 to 2 carry one more SCD pin (2.7 fF at the slow corner) than bit 3.
+       At 4.1 ps per fF this alone gives 11 ps of spread at the slow corner, against the specification's 5 ps.
+     - medium
+     - Every bit, bit 3 included, drives the chain from a separate inverter on its slave node, so every Q and Q_N pin carries the same load.
+     - The clkq_sp_sdfrbp4_1 bench (planned with sp_sdfrbp4_1; not built yet).
+   * - R11 Two kit flip-flops start NWell lower
+     - sg13g2_dfrbp_2 and sg13g2_sdfrbp_1 start NWell at 1.65 um, not 1.74 um, and the default abutment neighbours do not include them.
+     - low
+     - ``library.abuts`` names them, with sg13g2_xor2_1 and sg13g2_mux2_1, beside the default neighbours (the architecture, section Template).
+     - The abutment check of ``signoff``, whose configuration names these four cells in ``library.abuts`` through the locked limits file.
+       It runs today on the two drawn cells.
+   * - R12 Verilog delays on a clean build
+     - ``sprig cell`` writes specify delays from the typical Liberty, which a clean build has not made yet.
+       The model would then fail or carry the delays of the last commit.
+     - low
+     - ``sprig cell`` uses the freshly characterised Liberty when it exists and the committed one otherwise, and the model header says which.
+       ``make views`` runs after characterisation.
+     - The rebuilt check of the committed Verilog (planned with the characteriser and ``make views``; not built yet).
+       Until then ``sprig cell`` writes a model with no specify block, and its header says so.

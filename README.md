@@ -1,0 +1,61 @@
+# SPRIG
+
+SPRIG is a library of custom standard cells for IHP SG13G2 (the ihp-sg13g2 PDK), placed in rows with
+sg13g2_stdcell, and the registered 16-bit carry select adder (csla16) that proves them. The circuit follows
+the dual carry adder of "Carry select adder with dual carry adder cell" (sections 2.1 to 2.3): a shared
+XOR/XNOR cell drives transmission-gate multiplexers that form two sum-carry pairs.
+
+Every cell is drawn by its own KLayout PCell from the row template in `tech/template.toml` and the rule values
+of the kit's KLayout deck. Its schematic in `cells/` is written apart from the layout, and its datasheet
+beside it gives the topology, the sizes and the reasons for them.
+
+## Cells
+
+| Cell | Function | Pins | Sites | Datasheet |
+|---|---|---|---|---|
+| sp_tgmux2_1 | X = S ? A1 : A0, transmission gates, select inverter inside | A0 A1 S X | 6 | [cells/sp_tgmux2_1.md](cells/sp_tgmux2_1.md) |
+| sp_xnx2_1 | X = A ^ B, XN = !(A ^ B) | A B X XN | 10 | [cells/sp_xnx2_1.md](cells/sp_xnx2_1.md) |
+
+The other cells of the library (sp_dca_1, sp_dca0_1, sp_tgmux2_2, sp_cbuf_4 and the multi-bit flip-flops)
+are not drawn yet. `signoff/pending` lists them with every other open item.
+
+## Use
+
+You need the ihp-sg13g2 PDK under `$PDK_ROOT`, KLayout with its Python module, Magic, Netgen, ngspice and the
+sign-off command `signoff`. The project's own code is the Python package `sprig` (Python 3.11):
+
+    python3 -m venv build/venv && build/venv/bin/pip install -e '.[test]'
+
+On a fresh machine two commands build and check the library:
+
+    make          # every cell through its PCell: build/gds, build/cdl, build/lef, build/verilog
+    make check    # the views, the project's tests, the width rows and signoff run signoff/central.toml
+
+`sprig cell NAME --out build/` builds one cell. Each script prints its steps and their times as it runs.
+
+## Sign-off
+
+The library is signed off by `signoff`, a tool the project needs and does not contain. `make check` runs
+`signoff run signoff/central.toml` on what it has just built. Only a run whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item has a row in `signoff/pending` with its reason, and
+SIGNOFF FAIL fails the build.
+
+The specification's limits are the locked files `signoff/central.limits.toml` and `signoff/sprig.limits.toml`.
+They are copies made with `rsync -rl --exclude pending` from the project's lock and are never edited here.
+
+Where `signoff` cannot judge a figure as the library needs, the pending row starts with `tool:` and a check of
+the project's own stands in. The width rows are such a case: `signoff` reads a cell's width from its
+bounding box, which includes the NWell overhang of 0.24 um that the kit's cells also draw, so `make check`
+runs `sprig widths`, which reads the width from the prBoundary.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| sprig/ | the Python package: command line, template reader, drawing kit, PCells, view writers, checks |
+| tech/template.toml | row template numbers and corners |
+| cells/ | schematics (NAME.spice) and datasheets (NAME.md) |
+| benches/ | ngspice decks that `signoff` runs at both corners on the extracted netlists |
+| signoff/ | configuration, locked limits, pending list |
+| tests/ | pytest tests, tests/cases (own inputs), tests/fixtures (taken from elsewhere) |
+| doc/ | design review table |
