@@ -26,9 +26,9 @@ The cell is 6 sites wide (2.88 um by 3.78 um).
 | XP2 | sg13_lv_pmos | 0.80 | 0.13 | X, SN, A1 |
 
 Each transmission gate pairs an NMOS and a PMOS, so X follows its data input to either rail. The PMOS is
-1.33 times the NMOS width, which is about where the on-resistance of the lv PMOS meets that of the NMOS
-near mid-swing at 1.2 V. The select inverter only drives the two SN gates (1.4 um of gate), so it is
-kept at 0.42 um and 0.60 um.
+1.33 times the NMOS width, close to the ratio of the data devices in the kit's sg13g2_mux2_1 (1.00 um
+against 0.74 um). The select inverter only drives the two SN gates (1.4 um of gate), so it is kept at
+0.42 um and 0.60 um.
 
 X is not restored. A data input passes its load straight to the output, so the delay from A0 or A1 to X
 depends on the driver in front of the cell. The architecture's section Characterisation says how the

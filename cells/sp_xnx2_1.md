@@ -35,9 +35,8 @@ loss, unlike a pass-transistor XOR.
 | XN5 | sg13_lv_nmos | 0.64 | 0.13 | XN, X, VSS | inverter |
 | XP5 | sg13_lv_pmos | 0.84 | 0.13 | XN, X, VDD | inverter |
 
-Every device has one width per type. The series pairs of the NOR2 and the AOI21 then pull with about half the
-strength of a single device, which the 0.84 um PMOS and 0.64 um NMOS hold close to the kit's sg13g2_xor2_1
-(0.55 to 1.12 um). XN follows X by one inverter delay, so X and XN do not switch together. The skew adds to
+Every device has one width per type, 0.64 um for the NMOS and 0.84 um for the PMOS, within the range of
+the kit's sg13g2_xor2_1 (0.55 to 0.74 um NMOS, 1.00 to 1.12 um PMOS). XN follows X by one inverter delay, so X and XN do not switch together. The skew adds to
 the delay of sp_dca_1 and is measured once the characteriser exists.
 
 ## Layout
