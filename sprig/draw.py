@@ -164,6 +164,27 @@ class Canvas:
         self.pin("VSS", 0, t["rails"]["vss_y"][0], width, t["rails"]["vss_y"][1])
         self.pin("VDD", 0, t["rails"]["vdd_y"][0], width, t["rails"]["vdd_y"][1])
 
+    def poly_runs(self):
+        """GatPoly runs below the NMOS and above the PMOS, clear of the tap Activ"""
+        taps = self.template["taps"]
+        grid = self.rules["grid"]
+        width = self.rules["Gat_a"] + 2 * grid
+        low = taps["substrate_activ_y"][1] + self.rules["Gat_d"] + 2 * grid
+        high = taps["nwell_activ_y"][0] - 2 * self.rules["Gat_d"]
+        return (round(low, 3), round(low + width, 3)), (round(high - width, 3), round(high, 3))
+
+    def device_rows(self):
+        """Lowest NMOS Activ and highest PMOS Activ that leave room for the poly runs
+
+        An NMOS gate end must stay a gate spacing clear of a run that passes under it, and
+        a run above the PMOS is reached only by the gates it joins.
+        """
+        low, high = self.poly_runs()
+        bottom = low[1] + self.rules["Gat_c"] + self.rules["Gat_b"]
+        top = min(high[0] - self.rules["Gat_d"] - 2 * self.rules["grid"],
+                  self.template["pmos_psd"]["y"][1] - self.rules["pSD_i"])
+        return round(bottom, 3), round(top, 3)
+
     def strap(self, x, y0, y1, rail):
         """Metal1 from a source contact strip to its rail"""
         half = self.rules["Cnt_a"] / 2

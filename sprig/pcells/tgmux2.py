@@ -18,8 +18,7 @@ class TgMux2(SprigCell):
     }
 
     def draw_cell(self, c, wn_inv, wp_inv, wn, wp):
-        # device rows: NMOS from the bottom edge up, PMOS from the top edge down
-        n0, p1 = 0.73, 3.27
+        n0, p1 = c.device_rows()
         cap = c.rules["Gat_c"]
 
         # columns: inverter source, gate, drain; then A0, gate 1, X, gate 2, A1
@@ -41,8 +40,7 @@ class TgMux2(SprigCell):
         c.activ(x_a0 - 0.15, p1 - wp, x_a1 + 0.15, p1)
 
         # S: inverter gate with poly runs above the PMOS and below the NMOS
-        top = (3.35, 3.49)
-        bottom = (0.23, 0.37)
+        bottom, top = c.poly_runs()
         c.gate(x_inv, bottom[0], top[1])
         c.poly(x_inv - half, top[0], x_g1 + half, top[1])
         c.poly(x_inv - half, bottom[0], x_g2 + half, bottom[1])

@@ -16,7 +16,7 @@ class Xnx2(SprigCell):
     }
 
     def draw_cell(self, c, wn, wp):
-        n0, p1 = 0.73, 3.27
+        n0, p1 = c.device_rows()
         n1, p0 = n0 + wn, p1 - wp
         cap = c.rules["Gat_c"]
         half = c.rules["Gat_a"] / 2
