@@ -63,3 +63,18 @@ def test_label_off_its_pin_fails(numbers, rules, tmp_path):
     with pytest.raises(lef.LefError, match="label B is not on a Metal1 pin shape"):
         lef.write(layout, cell, numbers, {"A": "INPUT", "B": "INPUT", "VDD": "INOUT", "VSS": "INOUT"},
                   tmp_path / "out.lef")
+
+
+def test_antenna_areas_match_a_hand_calculation(tgmux, numbers):
+    layout, cell = tgmux
+    regions, _ = lef.pin_regions(layout, cell, numbers)
+    areas = lef.antenna_areas(layout, cell, numbers, regions)
+
+    # S drives the inverter and one gate of each transmission gate, all 0.13 um long
+    assert areas["S"] == (pytest.approx(0.13 * (0.42 + 0.60 + 0.60 + 0.80)), 0)
+
+    # X is the 0.38 um diffusion between the gate columns, in the 0.60 um NMOS and 0.80 um PMOS
+    assert areas["X"] == (0, pytest.approx(0.38 * (0.60 + 0.80)))
+
+    # A0 is the 0.34 um diffusion left of the first gate column
+    assert areas["A0"] == (0, pytest.approx(0.34 * (0.60 + 0.80)))

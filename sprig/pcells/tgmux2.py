@@ -47,7 +47,7 @@ class TgMux2(SprigCell):
         c.gate(x_g1, p1 - wp - cap, top[1])
         c.gate(x_g2, bottom[0], n0 + wn + cap)
         c.poly_contact(0.48, 1.68)
-        c.pin("S", 0.375, 1.46, 0.585, 1.90)
+        c.pin("S", 0.375, 1.46, 0.585, 2.245)
 
         # SN: gate 1 of the NMOS and gate 2 of the PMOS, joined under A0 and X
         sn = (1.80, 1.95)
@@ -56,9 +56,9 @@ class TgMux2(SprigCell):
         c.poly(0.81, sn[0], x_g2 + half, sn[1])
         c.poly_contact(x_sn, sum(sn) / 2)
 
-        # data pins reach the Metal2 tracks at x 1.44, 1.92 and 2.40
+        # data pins reach the Metal2 tracks at x 1.44, 1.92 and 2.40, y 1.68 and 2.10
         for name, x, left in (("A0", x_a0, 1.335), ("X", x_x, 1.815), ("A1", x_a1, 2.295)):
             low = c.diffusion_contacts(x, n0, n0 + wn)
             high = c.diffusion_contacts(x, p1 - wp, p1)
             c.pin(name, x - 0.08, low[1], x + 0.08, high[3])
-            c.pin(name, left, 1.535, x + 0.08, 1.825, label=False)
+            c.pin(name, left, 1.535, x + 0.08, 2.245, label=False)

@@ -70,20 +70,21 @@ class Xnx2(SprigCell):
         c.metal(p_ml[0], line[0], p_ml[2], p_ml[1])
         c.metal(p_mr[0], line[0], p_mr[2], p_mr[1])
 
-        # X: AOI output, inverter input and pin at x 3.84
+        # X: AOI output, inverter input and pin on the track at x 3.84
         line = (1.53, 1.69)
         c.poly_contact(4.10, 1.61)
         c.pin("X", n_x[0], n_x[3] - 0.01, n_x[2], line[1], label=False)
         c.pin("X", n_x[0], line[0], 4.18, line[1], label=False)
         c.pin("X", 3.39, line[0], 3.55, p_x[3], label=False)
         c.pin("X", 3.39, line[0], 4.18, 1.825)
+        c.pin("X", 3.39, 1.825, 3.985, 2.245, label=False)
 
-        # XN: inverter output, pin at x 4.32
+        # XN: inverter output, pin on the track at x 4.32
         c.pin("XN", n_xn[0], n_xn[1], n_xn[2], p_xn[3], label=False)
-        c.pin("XN", 4.215, 2.375, n_xn[2], 2.665)
+        c.pin("XN", 4.215, 2.375, n_xn[2], 3.085)
 
         # inputs: B on the first NOR gate, A on the AOI's A gate
         c.poly_contact(0.48, 1.68)
-        c.pin("B", 0.375, 1.45, 0.585, 1.90)
+        c.pin("B", 0.375, 1.45, 0.585, 2.245)
         c.poly_contact(2.00, 1.68, cap="x")
-        c.pin("A", 1.775, 1.45, 2.13, 1.785)
+        c.pin("A", 1.775, 1.45, 2.545, 1.785)

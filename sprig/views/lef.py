@@ -54,6 +54,26 @@ def pin_regions(layout, cell, template):
     return result, metal - taken
 
 
+def antenna_areas(layout, cell, template, regions):
+    """Gate and diffusion area under each pin, in um2, from the layers as drawn"""
+    layers = template["layers"]
+
+    def region(name):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*layers[name]))).merged()
+
+    activ, poly, contacts = region("activ"), region("gatpoly"), region("cont")
+    channels = activ & poly
+    diffusion = activ - poly
+    scale = layout.dbu * layout.dbu
+    result = {}
+    for name, metal in regions.items():
+        touching = contacts.interacting(metal)
+        gates = poly.interacting(touching - activ) & channels
+        islands = diffusion.interacting(touching)
+        result[name] = (round(gates.area() * scale, 4), round(islands.area() * scale, 4))
+    return result
+
+
 def write(layout, cell, template, pins, path):
     """pins maps each pin name to its LEF direction, in the schematic's order"""
     regions, obstruction = pin_regions(layout, cell, template)
@@ -64,6 +84,7 @@ def write(layout, cell, template, pins, path):
         if name not in pins:
             raise LefError(f"{cell.name}: the layout draws pin {name}, which the cell does not declare")
 
+    antennas = antenna_areas(layout, cell, template, regions)
     row = template["row"]
     width = round(cell.bbox_per_layer(layout.layer(*template["layers"]["boundary"])).width() * layout.dbu, 3)
     lines = [
@@ -87,6 +108,12 @@ def write(layout, cell, template, pins, path):
             lines.append("    SHAPE ABUTMENT ;")
         else:
             lines.append("    USE SIGNAL ;")
+            gate, diffusion = antennas[name]
+            if gate:
+                lines.append("    ANTENNAMODEL OXIDE1 ;")
+                lines.append(f"      ANTENNAGATEAREA {gate:g} LAYER Metal1 ;")
+            if diffusion:
+                lines.append(f"    ANTENNADIFFAREA {diffusion:g} LAYER Metal1 ;")
         lines.append("    PORT")
         lines.append("      LAYER Metal1 ;")
         for rect in _rects(regions[name], layout.dbu):

@@ -44,7 +44,8 @@ wire on Metal1 and GatPoly as follows.
   A1 gate. Both runs pass under Metal1 only.
 - SN runs in GatPoly through the middle of the cell, under the A0 and X Metal1, from the inverter drain
   to the NMOS of the A0 gate and the PMOS of the A1 gate.
-- The pins reach Via1 on the Metal2 tracks at x = 0.48, 1.44, 1.92 and 2.40 um, each at y = 1.68 um.
+- The pins reach Via1 on the Metal2 tracks at x = 0.48 um (S), 1.44 um (A0), 1.92 um (X) and 2.40 um (A1),
+  each at y = 1.68 um and 2.10 um.
 
 ## Results
 

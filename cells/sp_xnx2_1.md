@@ -48,7 +48,8 @@ inverter.
 - The two B gates are joined in GatPoly below the NMOS row, and the two A gates above the PMOS row.
 - N1 runs on Metal1 through the middle of the cell to a contact on the N1 gate. X runs below it from the
   AOI21 drains to the inverter gate.
-- The pins reach Via1 at (0.48, 1.68) for B, (1.92, 1.68) for A, (3.84, 1.68) for X and (4.32, 2.52) for XN.
+- The pins reach Via1 on track crossings at x = 0.48 um (B, y = 1.68 and 2.10 um), 1.92 and 2.40 um
+  (A, y = 1.68 um), 3.84 um (X, y = 1.68 and 2.10 um) and 4.32 um (XN, y = 2.52 and 2.94 um).
 
 ## Results
 
