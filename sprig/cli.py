@@ -30,18 +30,18 @@ def make_cell(name, out):
         layout, cell = build.write_gds(name, out / "gds" / f"{name}.gds")
 
     with Step(f"{name}: pin access"):
-        points = pins.check(layout, cell, numbers, draw.load_rules(), declaration.pins)
+        points = pins.check(layout, cell, numbers, draw.load_rules(), declaration.PINS)
         for pin, crossings in points.items():
             print(f"    {pin}: Via1 on " + ", ".join(f"({x:g}, {y:g})" for x, y in crossings))
 
     with Step(f"{name}: CDL"):
-        cdl.write(ROOT / "cells" / f"{name}.spice", name, declaration.pins, out / "cdl" / f"{name}.cdl")
+        cdl.write(ROOT / "cells" / f"{name}.spice", name, declaration.PINS, out / "cdl" / f"{name}.cdl")
 
     with Step(f"{name}: LEF"):
-        lef.write(layout, cell, numbers, declaration.pins, out / "lef" / f"{name}.lef")
+        lef.write(layout, cell, numbers, declaration.PINS, out / "lef" / f"{name}.lef")
 
     with Step(f"{name}: Verilog"):
-        verilog.write(name, declaration.pins, declaration.functions, out / "verilog" / f"{name}.v")
+        verilog.write(name, declaration.PINS, declaration.FUNCTIONS, out / "verilog" / f"{name}.v")
 
 
 def command_cell(args):

@@ -11,14 +11,14 @@ CASES = ROOT / "tests" / "cases"
 @pytest.mark.parametrize("name", sorted(pcells.CELLS))
 def test_schematic_ports_follow_the_pins(name, tmp_path):
     out = tmp_path / f"{name}.cdl"
-    cdl.write(ROOT / "cells" / f"{name}.spice", name, pcells.CELLS[name].pins, out)
+    cdl.write(ROOT / "cells" / f"{name}.spice", name, pcells.CELLS[name].PINS, out)
     text = out.read_text()
-    assert f".SUBCKT {name} " + " ".join(pcells.CELLS[name].pins) in text
+    assert f".SUBCKT {name} " + " ".join(pcells.CELLS[name].PINS) in text
     assert " w=" in text and text.rstrip().endswith(".ENDS")
 
 
 def test_ports_in_another_order_fail(tmp_path):
-    pins = dict(reversed(list(pcells.CELLS["sp_tgmux2_1"].pins.items())))
+    pins = dict(reversed(list(pcells.CELLS["sp_tgmux2_1"].PINS.items())))
     with pytest.raises(cdl.SchematicError, match="differ from the cell's pins"):
         cdl.write(ROOT / "cells" / "sp_tgmux2_1.spice", "sp_tgmux2_1", pins, tmp_path / "out.cdl")
 

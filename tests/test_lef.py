@@ -19,7 +19,7 @@ def _read(path):
 def test_lef_of_tgmux(tgmux, numbers, tmp_path):
     layout, cell = tgmux
     path = tmp_path / "sp_tgmux2_1.lef"
-    lef.write(layout, cell, numbers, pcells.CELLS["sp_tgmux2_1"].pins, path)
+    lef.write(layout, cell, numbers, pcells.CELLS["sp_tgmux2_1"].PINS, path)
     text, size, names = _read(path)
     assert size == (2.88, 3.78)
     assert names == ["A0", "A1", "S", "X", "VDD", "VSS"]
@@ -28,14 +28,14 @@ def test_lef_of_tgmux(tgmux, numbers, tmp_path):
 
 def test_pin_the_layout_does_not_draw_fails(tgmux, numbers, tmp_path):
     layout, cell = tgmux
-    declared = dict(pcells.CELLS["sp_tgmux2_1"].pins, Z="OUTPUT")
+    declared = dict(pcells.CELLS["sp_tgmux2_1"].PINS, Z="OUTPUT")
     with pytest.raises(lef.LefError, match="pin Z is not drawn"):
         lef.write(layout, cell, numbers, declared, tmp_path / "out.lef")
 
 
 def test_pin_the_cell_does_not_declare_fails(tgmux, numbers, tmp_path):
     layout, cell = tgmux
-    declared = {k: v for k, v in pcells.CELLS["sp_tgmux2_1"].pins.items() if k != "S"}
+    declared = {k: v for k, v in pcells.CELLS["sp_tgmux2_1"].PINS.items() if k != "S"}
     with pytest.raises(lef.LefError, match="draws pin S"):
         lef.write(layout, cell, numbers, declared, tmp_path / "out.lef")
 

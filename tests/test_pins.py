@@ -39,7 +39,7 @@ def test_pin_not_drawn_fails(numbers, rules):
 @pytest.mark.parametrize("name", sorted(pcells.CELLS))
 def test_every_library_pin_reaches_the_grid(numbers, rules, name):
     layout, cell = build.layout(name)
-    points = pins.check(layout, cell, numbers, rules, pcells.CELLS[name].pins)
+    points = pins.check(layout, cell, numbers, rules, pcells.CELLS[name].PINS)
     print(name, points)
-    signals = [pin for pin in pcells.CELLS[name].pins if pin not in ("VDD", "VSS")]
+    signals = [pin for pin in pcells.CELLS[name].PINS if pin not in ("VDD", "VSS")]
     assert sorted(points) == sorted(signals)

@@ -5,7 +5,7 @@ import klayout.db as db
 from sprig.pcells.tgmux2 import TgMux2
 from sprig.pcells.xnx2 import Xnx2
 
-CELLS = {cell.name: cell for cell in (TgMux2, Xnx2)}
+CELLS = {cell.NAME: cell for cell in (TgMux2, Xnx2)}
 
 LIBRARY = "SPRIG"
 

@@ -6,11 +6,11 @@ from sprig.pcells.base import SprigCell
 class TgMux2(SprigCell):
     """X = S ? A1 : A0 through two transmission gates, select inverter inside"""
 
-    name = "sp_tgmux2_1"
-    sites = 6
-    pins = {"A0": "INPUT", "A1": "INPUT", "S": "INPUT", "X": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
-    functions = {"X": "S ? A1 : A0"}
-    sizes = {
+    NAME = "sp_tgmux2_1"
+    SITES = 6
+    PINS = {"A0": "INPUT", "A1": "INPUT", "S": "INPUT", "X": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+    FUNCTIONS = {"X": "S ? A1 : A0"}
+    SIZES = {
         "wn_inv": ("select inverter NMOS width (um)", 0.42),
         "wp_inv": ("select inverter PMOS width (um)", 0.60),
         "wn": ("transmission gate NMOS width (um)", 0.60),

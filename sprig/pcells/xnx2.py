@@ -6,11 +6,11 @@ from sprig.pcells.base import SprigCell
 class Xnx2(SprigCell):
     """X = A ^ B from a NOR2 and an AOI21, XN from an inverter on X"""
 
-    name = "sp_xnx2_1"
-    sites = 10
-    pins = {"A": "INPUT", "B": "INPUT", "X": "OUTPUT", "XN": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
-    functions = {"X": "A ^ B", "XN": "~(A ^ B)"}
-    sizes = {
+    NAME = "sp_xnx2_1"
+    SITES = 10
+    PINS = {"A": "INPUT", "B": "INPUT", "X": "OUTPUT", "XN": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+    FUNCTIONS = {"X": "A ^ B", "XN": "~(A ^ B)"}
+    SIZES = {
         "wn": ("NMOS width (um)", 0.64),
         "wp": ("PMOS width (um)", 0.84),
     }

@@ -33,6 +33,12 @@ On a fresh machine two commands build and check the library:
 
 `sprig cell NAME --out build/` builds one cell. Each script prints its steps and their times as it runs.
 
+To place the PCells in the KLayout application, start it with the library macro:
+
+    klayout -rm scripts/sprig_pcells.py
+
+The library SPRIG then holds one PCell for each cell, with the device widths as parameters.
+
 ## Sign-off
 
 The library is signed off by `signoff`, a tool the project needs and does not contain. `make check` runs
