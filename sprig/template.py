@@ -1,9 +1,8 @@
 """Row template"""
 
-import tomllib
 from pathlib import Path
 
-from sprig import ROOT
+from sprig import ROOT, read_toml
 
 TEMPLATE = ROOT / "tech" / "template.toml"
 
@@ -54,13 +53,7 @@ def load(path=TEMPLATE):
     path = Path(path)
 
     # read the numbers
-    try:
-        with path.open("rb") as handle:
-            numbers = tomllib.load(handle)
-    except FileNotFoundError:
-        raise TemplateError(f"{path}: template not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TemplateError(f"{path}: not valid TOML ({error})") from None
+    numbers = read_toml(path, TemplateError, "template")
 
     # check that every number is there and sane
     for section, keys in REQUIRED.items():

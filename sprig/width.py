@@ -1,9 +1,10 @@
 """Cell widths from the prBoundary against the width rows"""
 
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
+
+from sprig import read_toml
 
 
 class WidthError(Exception):
@@ -13,13 +14,7 @@ class WidthError(Exception):
 def rows(limits_path):
     """Width rows of a limits file as (name, cell, max_um, stretch)"""
     path = Path(limits_path)
-    try:
-        with path.open("rb") as handle:
-            limits = tomllib.load(handle)
-    except FileNotFoundError:
-        raise WidthError(f"{path}: limits file not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise WidthError(f"{path}: not valid TOML ({error})") from None
+    limits = read_toml(path, WidthError, "limits file")
     result = []
     for spec in limits.get("spec", []):
         figure = spec.get("figure", "")
