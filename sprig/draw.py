@@ -47,7 +47,6 @@ class Canvas:
         self.template = template
         self.rules = rules
         self.layers = {name: layout.layer(*pair) for name, pair in template["layers"].items()}
-        self.pins = {}
 
     # basic shapes
     def box(self, layer, x0, y0, x1, y1):
@@ -59,10 +58,6 @@ class Canvas:
         self.cell.shapes(self.layers[layer]).insert(shape)
         return (x0, y0, x1, y1)
 
-    def polygon(self, layer, points):
-        shape = db.Polygon([db.Point(um(x), um(y)) for x, y in points])
-        self.cell.shapes(self.layers[layer]).insert(shape)
-
     def activ(self, x0, y0, x1, y1):
         return self.box("activ", x0, y0, x1, y1)
 
@@ -72,8 +67,8 @@ class Canvas:
     def metal(self, x0, y0, x1, y1):
         return self.box("metal1", x0, y0, x1, y1)
 
-    def gate(self, x, y0, y1, length=None):
-        half = (length or self.rules["Gat_a"]) / 2
+    def gate(self, x, y0, y1):
+        half = self.rules["Gat_a"] / 2
         return self.poly(x - half, y0, x + half, y1)
 
     # contacts
@@ -81,7 +76,7 @@ class Canvas:
         half = self.rules["Cnt_a"] / 2
         return self.box("cont", x - half, y - half, x + half, y + half)
 
-    def diffusion_contacts(self, x, y0, y1, metal=True, most=None, align="center"):
+    def diffusion_contacts(self, x, y0, y1, most=None, align="center"):
         """Contacts on Activ spanning y0..y1, with a Metal1 strip over them
 
         most caps the number of contacts, which then sit at the top or bottom
@@ -107,8 +102,6 @@ class Canvas:
             self.contact(x, first + index * pitch)
         low = first - size / 2
         high = first + (count - 1) * pitch + size / 2
-        if not metal:
-            return None
         cap = self.rules["M1_c1"]
         return self.metal(x - size / 2, low - cap, x + size / 2, high + cap)
 
@@ -127,7 +120,6 @@ class Canvas:
     def pin(self, name, x0, y0, x1, y1, label=True):
         self.box("metal1", x0, y0, x1, y1)
         self.box("metal1_pin", x0, y0, x1, y1)
-        self.pins.setdefault(name, []).append((min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
         if label:
             text = db.Text(name, db.Trans(um((x0 + x1) / 2), um((y0 + y1) / 2)))
             self.cell.shapes(self.layers["metal1_text"]).insert(text)
@@ -149,7 +141,7 @@ class Canvas:
 
         # taps under the rails
         taps = t["taps"]
-        self.activ(0, *taps["substrate_activ_y"][:1], width, taps["substrate_activ_y"][1])
+        self.activ(0, taps["substrate_activ_y"][0], width, taps["substrate_activ_y"][1])
         overhang = taps["psd_overhang_x"]
         self.box("psd", -overhang, taps["substrate_psd_y"][0], width + overhang, taps["substrate_psd_y"][1])
         self.activ(0, taps["nwell_activ_y"][0], width, taps["nwell_activ_y"][1])
