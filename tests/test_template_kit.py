@@ -4,7 +4,7 @@ import copy
 
 import pytest
 
-from sprig import kitcheck
+from sprig import build, kitcheck, pcells
 
 
 @pytest.mark.parametrize("cell", kitcheck.CELLS)
@@ -34,3 +34,10 @@ def test_missing_kit_gds_fails(numbers, tmp_path):
 def test_missing_kit_cell_fails(numbers):
     with pytest.raises(kitcheck.KitCheckError, match="no cell"):
         kitcheck.compare(numbers, "sg13g2_nokit_1")
+
+
+@pytest.mark.parametrize("name", sorted(pcells.CELLS))
+def test_library_cells_draw_the_template(numbers, name, tmp_path):
+    path = tmp_path / f"{name}.gds"
+    build.write_gds(name, path)
+    assert kitcheck.compare(numbers, name, gds=path) == []

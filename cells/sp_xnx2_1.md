@@ -57,7 +57,7 @@ inverter.
 |---|---|---|
 | Width | 4.80 um, 10 sites (binding row 10 sites, met; stretch row 8 sites, missed) | `sprig widths` in `make check` |
 | Drawn checks | drc, abutment, lvs, pex, lef and original pass | `signoff run signoff/central.toml` in `make check` |
-| Wiring capacitance | 3.58 fF | the same run, pex |
+| Wiring capacitance | 3.79 fF | the same run, pex |
 | Highest X where X is low | 0.037 % of VDD (slow corner) | the same run, bench swing_sp_xnx2_1 |
 | Lowest X where X is high | 99.975 % of VDD (slow corner) | the same run, bench swing_sp_xnx2_1 |
 | Highest XN where XN is low | 0.0001 % of VDD (slow corner) | the same run, bench swing_sp_xnx2_1 |
