@@ -112,3 +112,53 @@ When you change the architecture, the change goes through the same review and it
        ``make views`` runs after characterisation.
      - The rebuilt check of the committed Verilog (planned with the characteriser and ``make views``; not built yet).
        Until then ``sprig cell`` writes a model with no specify block, and its header says so.
+
+Second review
+-------------
+
+A second review read the plan and the specification again, without simulation, and filed five cases.
+Each case below held for the plan. Cases 1 to 4 concern parts that are not built yet, so each is a row of
+``signoff/pending`` that states the rule the part must follow. Case 5 changed the CI budget, which the README
+now gives.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 14 27 8 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1 Nothing proves that csla16 adds
+     - Table 1 has A = B = 1 only at bits 0 and 11, which are first bits of their stages.
+       An sp_dca_1 whose A pin is wired to the wrong bit passes all six vectors, and 0002 + 0002 then gives 0000.
+     - high
+     - The generated csla16 and csla16_central are proved equal to {CO, S} = A + B + CI in Yosys with the cells' functional models, and the ngspice run adds vectors with A = B = 1 at every sp_dca_1 bit.
+     - The equivalence proof and the added vectors (planned with the RTL generator and ``sprig vectors``; not built yet).
+   * - S2 Table 1 misses the worst transitions
+     - Every vector starts from 0, and no vector moves a carry through all five stages.
+       Holding A = FFFF and CI = 0 while B goes from 0001 to 0000 does, so a period taken from Table 1 can be too short.
+     - high
+     - The clock period and the comparison delay come from ngspice transitions between non-zero states, with full-length carries in both directions and vectors that sensitise each block's worst STA path.
+       Table 1 stays for correctness.
+     - The vector set of ``sprig vectors`` (planned with the routed block; not built yet).
+   * - S3 The skew sequence holds the sum-carry pairs still
+     - With A = FFFF and B = 0000, every sp_dca_1 sees constant carries, so toggling CI switches only the select multiplexers and buffers.
+       The skew inside the dual carry cell, on a chain of about 1.0 ns at the slow corner, is never limited.
+     - high
+     - The skew bench gets a second sequence for each stage: its carry-in held at 0, B of its first bit toggled while the other bits propagate, and both edges counted in skew_max_ps and skew_min_ps.
+     - The skew bench (planned with the adder core benches; not built yet).
+   * - S4 Sum outputs unloaded in the benches
+     - In the adder core each sum multiplexer drives nothing, while in csla16 it drives a scan flip-flop D pin and a wire.
+       With an assumed 8 kohm through the inverter and two series TGs, 7 fF of pin and wire delays the sum by about 39 ps at the slow corner.
+     - medium
+     - Each sum output in the skew and table1 benches carries the extracted sp_sdfrbp4_1 D input, and the sum, carry and select nets carry wire capacitance from the routed csla16.
+     - The skew and table1 benches (planned with the adder core benches; not built yet).
+   * - S5 CI budget too large for 2 cores
+     - 240 core-minutes take at least 120 minutes on a 2-core machine, against the 60 minutes that CI may take.
+       The item budgets alone (three 4-bit flip-flops at 30 and six combinational cells at 6) reach 126 core-minutes.
+     - high
+     - The CI budget is 100 core-minutes, split among installation and tests, characterisation, block flows, the block simulation and both ``signoff`` runs as the README's section CI budget gives.
+       Each 4-bit flip-flop gets 10 core-minutes of characterisation at two corners.
+     - The wall time and core-minutes that ``.ci/run`` prints at its end, and the pending row for the flip-flop characterisation budget until it is measured.

@@ -54,6 +54,24 @@ the project's own stands in. The width rows are such a case: `signoff` reads a c
 bounding box, which includes the NWell overhang of 0.24 um that the kit's cells also draw, so `make check`
 runs `sprig widths`, which reads the width from the prBoundary.
 
+## CI budget
+
+CI must end within 60 minutes on a machine with as few as 2 cores, which is 120 core-minutes at best.
+The budget of `.ci/run` is therefore 100 core-minutes, split as follows.
+
+| Step | Core-minutes |
+|---|---|
+| Package installation and the project's tests | 5 |
+| Characterisation of the six combinational cells, two corners each | 12 |
+| Characterisation of the three 4-bit and one 2-bit flip-flops, two corners each | 36 |
+| Block flows of csla16_central and csla16 | 10 |
+| ngspice on the extracted block, typical corner | 10 |
+| Both `signoff run` configurations | 20 |
+| Margin for steps that run on one core | 7 |
+
+`.ci/run` prints its wall time and core-minutes at the end. Today it builds two cells and runs one
+configuration, far inside the budget.
+
 ## Repository
 
 | Path | Contents |
