@@ -34,6 +34,13 @@ def load_rules():
     return rules
 
 
+def via1_landing(rules, long="y"):
+    """Half widths in x and y of the Metal1 that a Via1 needs, with the end enclosure along long"""
+    half = rules["V1_a"] / 2
+    wide, narrow = half + rules["V1_c1"], half + rules["V1_c"]
+    return (narrow, wide) if long == "y" else (wide, narrow)
+
+
 def um(value):
     return int(round(value * 1000))
 
@@ -115,6 +122,23 @@ class Canvas:
         if cap == "x":
             return self.metal(x - half - end, y - half, x + half + end, y + half)
         return self.metal(x - half, y - half - end, x + half, y + half + end)
+
+    # routing grid
+    @property
+    def activ_end(self):
+        """Activ beyond the centre of its last contact"""
+        return self.rules["Cnt_a"] / 2 + self.rules["Cnt_c"]
+
+    def track(self, column, row):
+        """Crossing of Metal2 track column and Metal1 track row"""
+        tracks = self.template["tracks"]
+        return round(column * tracks["metal2_pitch_x"], 3), round(row * tracks["metal1_pitch_y"], 3)
+
+    def landing(self, column, row, long="y"):
+        """Metal1 box that holds a Via1 on a track crossing"""
+        x, y = self.track(column, row)
+        half_x, half_y = via1_landing(self.rules, long)
+        return (round(x - half_x, 3), round(y - half_y, 3), round(x + half_x, 3), round(y + half_y, 3))
 
     # pins
     def pin(self, name, x0, y0, x1, y1, label=True):

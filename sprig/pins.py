@@ -4,6 +4,7 @@ import math
 
 import klayout.db as db
 
+from sprig.draw import via1_landing
 from sprig.views.lef import pin_regions
 
 
@@ -13,8 +14,7 @@ class PinError(Exception):
 
 def landings(rules):
     """Metal1 boxes that a Via1 needs, as half widths in x and y, in both orientations"""
-    half = rules["V1_a"] / 2
-    return [(half + rules["V1_c1"], half + rules["V1_c"]), (half + rules["V1_c"], half + rules["V1_c1"])]
+    return [via1_landing(rules, "x"), via1_landing(rules, "y")]
 
 
 def access_points(region, bbox, template, rules, dbu):

@@ -27,17 +27,17 @@ class TgMux2(SprigCell):
         half = c.rules["Gat_a"] / 2
 
         # select inverter
-        c.activ(x_src - 0.15, n0, x_sn + 0.15, n0 + wn_inv)
-        c.activ(x_src - 0.15, p1 - wp_inv, x_sn + 0.15, p1)
+        c.activ(x_src - c.activ_end, n0, x_sn + c.activ_end, n0 + wn_inv)
+        c.activ(x_src - c.activ_end, p1 - wp_inv, x_sn + c.activ_end, p1)
         c.strap(x_src, 0, c.diffusion_contacts(x_src, n0, n0 + wn_inv)[3], "VSS")
         c.strap(x_src, c.diffusion_contacts(x_src, p1 - wp_inv, p1)[1], 0, "VDD")
         low = c.diffusion_contacts(x_sn, n0, n0 + wn_inv)
         high = c.diffusion_contacts(x_sn, p1 - wp_inv, p1)
-        c.metal(x_sn - 0.08, low[1], x_sn + 0.08, high[3])
+        c.metal(low[0], low[1], low[2], high[3])
 
         # transmission gates share X between the two gate columns
-        c.activ(x_a0 - 0.15, n0, x_a1 + 0.15, n0 + wn)
-        c.activ(x_a0 - 0.15, p1 - wp, x_a1 + 0.15, p1)
+        c.activ(x_a0 - c.activ_end, n0, x_a1 + c.activ_end, n0 + wn)
+        c.activ(x_a0 - c.activ_end, p1 - wp, x_a1 + c.activ_end, p1)
 
         # S: inverter gate with poly runs above the PMOS and below the NMOS
         bottom, top = c.poly_runs()
@@ -46,8 +46,9 @@ class TgMux2(SprigCell):
         c.poly(x_inv - half, bottom[0], x_g2 + half, bottom[1])
         c.gate(x_g1, p1 - wp - cap, top[1])
         c.gate(x_g2, bottom[0], n0 + wn + cap)
-        c.poly_contact(0.48, 1.68)
-        c.pin("S", 0.375, 1.46, 0.585, 2.245)
+        c.poly_contact(*c.track(1, 4))
+        left, _, right, _ = c.landing(1, 4)
+        c.pin("S", left, 1.46, right, c.landing(1, 5)[3])
 
         # SN: gate 1 of the NMOS and gate 2 of the PMOS, joined under A0 and X
         sn = (1.80, 1.95)
@@ -56,9 +57,10 @@ class TgMux2(SprigCell):
         c.poly(0.81, sn[0], x_g2 + half, sn[1])
         c.poly_contact(x_sn, sum(sn) / 2)
 
-        # data pins reach the Metal2 tracks at x 1.44, 1.92 and 2.40, y 1.68 and 2.10
-        for name, x, left in (("A0", x_a0, 1.335), ("X", x_x, 1.815), ("A1", x_a1, 2.295)):
+        # data pins reach Metal2 tracks 3, 4 and 5 on Metal1 tracks 4 and 5
+        for name, x, column in (("A0", x_a0, 3), ("X", x_x, 4), ("A1", x_a1, 5)):
             low = c.diffusion_contacts(x, n0, n0 + wn)
             high = c.diffusion_contacts(x, p1 - wp, p1)
-            c.pin(name, x - 0.08, low[1], x + 0.08, high[3])
-            c.pin(name, left, 1.535, x + 0.08, 2.245, label=False)
+            c.pin(name, low[0], low[1], low[2], high[3])
+            left, bottom, _, _ = c.landing(column, 4)
+            c.pin(name, left, bottom, low[2], c.landing(column, 5)[3], label=False)

@@ -23,20 +23,20 @@ class Xnx2(SprigCell):
 
         # gate columns: NOR (B, A), AOI (A, B, N1), inverter (X)
         x_b1, x_a1, x_a2, x_b2, x_n1, x_x = 0.615, 1.125, 2.145, 2.655, 3.165, 4.185
+        end = c.activ_end
 
         # NMOS: VSS B N1 A VSS A i B X N1 VSS X XN, one Activ
-        c.activ(x_b1 - 0.405, n0, x_x + 0.405, n1)
-        c.strap(0.36, 0, c.diffusion_contacts(0.36, n0, n1, most=1, align="bottom")[3], "VSS")
-        c.strap(1.38, 0, c.diffusion_contacts(1.38, n0, n1, most=1, align="bottom")[3], "VSS")
-        c.strap(3.675, 0, c.diffusion_contacts(3.675, n0, n1, most=1, align="bottom")[3], "VSS")
+        c.activ(0.36 - end, n0, 4.44 + end, n1)
+        for x in (0.36, 1.38, 3.675):
+            c.strap(x, 0, c.diffusion_contacts(x, n0, n1, most=1, align="bottom")[3], "VSS")
         n_n1 = c.diffusion_contacts(0.87, n0, n1)
         n_x = c.diffusion_contacts(2.91, n0, n1)
         n_xn = c.diffusion_contacts(4.44, n0, n1)
 
         # PMOS: VDD B p1 A N1 | m A VDD B m N1 X | VDD X XN
-        c.activ(x_b1 - 0.405, p0, 1.53, p1)
-        c.activ(1.74, p0, 3.57, p1)
-        c.activ(3.78, p0, x_x + 0.405, p1)
+        c.activ(0.36 - end, p0, 1.38 + end, p1)
+        c.activ(1.89 - end, p0, 3.42 + end, p1)
+        c.activ(3.93 - end, p0, 4.44 + end, p1)
         for x in (0.36, 2.40, 3.93):
             c.strap(x, c.diffusion_contacts(x, p0, p1, most=1, align="top")[1], 0, "VDD")
         p_n1 = c.diffusion_contacts(1.38, p0, p1)
@@ -46,8 +46,7 @@ class Xnx2(SprigCell):
         p_xn = c.diffusion_contacts(4.44, p0, p1)
 
         # gates; B joins below the NMOS, A above the PMOS
-        bottom = (0.23, 0.37)
-        top = (3.35, 3.49)
+        bottom, top = c.poly_runs()
         for x in (x_b1, x_b2):
             c.gate(x, bottom[0], p1 + cap)
         c.poly(x_b1 - half, bottom[0], x_b2 + half, bottom[1])
@@ -70,21 +69,24 @@ class Xnx2(SprigCell):
         c.metal(p_ml[0], line[0], p_ml[2], p_ml[1])
         c.metal(p_mr[0], line[0], p_mr[2], p_mr[1])
 
-        # X: AOI output, inverter input and pin on the track at x 3.84
+        # X: AOI output and inverter input, pin on Metal2 track 8
         line = (1.53, 1.69)
         c.poly_contact(4.10, 1.61)
         c.pin("X", n_x[0], n_x[3] - 0.01, n_x[2], line[1], label=False)
         c.pin("X", n_x[0], line[0], 4.18, line[1], label=False)
         c.pin("X", 3.39, line[0], 3.55, p_x[3], label=False)
-        c.pin("X", 3.39, line[0], 4.18, 1.825)
-        c.pin("X", 3.39, 1.825, 3.985, 2.245, label=False)
+        c.pin("X", 3.39, line[0], 4.18, c.landing(8, 4)[3])
+        c.pin("X", 3.39, c.landing(8, 4)[3], *c.landing(8, 5)[2:], label=False)
 
-        # XN: inverter output, pin on the track at x 4.32
+        # XN: inverter output, pin on Metal2 track 9
         c.pin("XN", n_xn[0], n_xn[1], n_xn[2], p_xn[3], label=False)
-        c.pin("XN", 4.215, 2.375, n_xn[2], 3.085)
+        left, bottom, _, _ = c.landing(9, 6)
+        c.pin("XN", left, bottom, n_xn[2], c.landing(9, 7)[3])
 
         # inputs: B on the first NOR gate, A on the AOI's A gate
-        c.poly_contact(0.48, 1.68)
-        c.pin("B", 0.375, 1.45, 0.585, 2.245)
-        c.poly_contact(2.00, 1.68, cap="x")
-        c.pin("A", 1.775, 1.45, 2.545, 1.785)
+        c.poly_contact(*c.track(1, 4))
+        left, _, right, _ = c.landing(1, 4)
+        c.pin("B", left, 1.45, right, c.landing(1, 5)[3])
+        c.poly_contact(2.00, c.track(4, 4)[1], cap="x")
+        left, _, _, top = c.landing(4, 4, long="x")
+        c.pin("A", left, 1.45, c.landing(5, 4, long="x")[2], top)
