@@ -53,8 +53,8 @@ wire on Metal1 and GatPoly as follows.
 |---|---|---|
 | Width | 2.88 um, 6 sites (binding row 6 sites, met; stretch row 5 sites, missed) | `sprig widths` in `make check` |
 | Drawn checks | drc, abutment, lvs, pex, lef and original pass | `signoff run signoff/central.toml` in `make check` |
-| Wiring capacitance | 2.55 fF | the same run, pex |
-| Highest X where X is low | 8.4e-05 % of VDD (slow corner) | the same run, bench swing_sp_tgmux2_1 |
+| Wiring capacitance | 2.55 fF, with 17 wire resistors | the same run, pex |
+| Highest X where X is low | 8.5e-05 % of VDD (slow corner) | the same run, bench swing_sp_tgmux2_1 |
 | Lowest X where X is high | 100 % of VDD (both corners) | the same run, bench swing_sp_tgmux2_1 |
 
 The stretch row of 5 sites is missed. The inverter, the Activ break and the two gate columns need 2.56 um

@@ -57,8 +57,8 @@ inverter.
 |---|---|---|
 | Width | 4.80 um, 10 sites (binding row 10 sites, met; stretch row 8 sites, missed) | `sprig widths` in `make check` |
 | Drawn checks | drc, abutment, lvs, pex, lef and original pass | `signoff run signoff/central.toml` in `make check` |
-| Wiring capacitance | 3.79 fF | the same run, pex |
-| Highest X where X is low | 0.037 % of VDD (slow corner) | the same run, bench swing_sp_xnx2_1 |
+| Wiring capacitance | 3.79 fF, with 39 wire resistors | the same run, pex |
+| Highest X where X is low | 0.038 % of VDD (slow corner) | the same run, bench swing_sp_xnx2_1 |
 | Lowest X where X is high | 99.975 % of VDD (slow corner) | the same run, bench swing_sp_xnx2_1 |
 | Highest XN where XN is low | 0.0001 % of VDD (slow corner) | the same run, bench swing_sp_xnx2_1 |
 | Lowest XN where XN is high | 100 % of VDD (both corners) | the same run, bench swing_sp_xnx2_1 |
