@@ -49,6 +49,8 @@ wire on Metal1 and GatPoly as follows.
 
 ## Results
 
+The figures below come from `make check` as run on 2026-12-19 with signoff 1.6c.
+
 | Figure | Value | Run |
 |---|---|---|
 | Width | 2.88 um, 6 sites (binding row 6 sites, met; stretch row 5 sites, missed) | `sprig widths` in `make check` |

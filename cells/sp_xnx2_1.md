@@ -53,6 +53,8 @@ inverter.
 
 ## Results
 
+The figures below come from `make check` as run on 2026-12-19 with signoff 1.6c.
+
 | Figure | Value | Run |
 |---|---|---|
 | Width | 4.80 um, 10 sites (binding row 10 sites, met; stretch row 8 sites, missed) | `sprig widths` in `make check` |
