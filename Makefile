@@ -25,7 +25,7 @@ signoff: cells
 
 pending:
 	@echo "[make] open items in signoff/pending:"
-	@grep -v -E '^\s*(#|$$)' signoff/pending
+	@grep -v -E '^\s*(#|$$)' signoff/pending || echo "[make] none"
 
 check: cells test widths signoff pending
 

@@ -62,6 +62,9 @@ def command_widths(args):
     results = width.judge(args.limits, str(Path(args.out) / "gds" / "{cell}.gds"), cells,
                           numbers["layers"]["boundary"])
     site = numbers["row"]["site_width"]
+    for name, cell, _, _ in width.rows(args.limits):
+        if cell not in cells:
+            print(f"{name}: {cell} is not in the library yet, so the row is not judged here (see signoff/pending)")
     for name, value, limit, stretch, met in results:
         kind = "stretch" if stretch else "binding"
         verdict = "met" if met else "missed"
