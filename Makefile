@@ -1,24 +1,29 @@
 # SPRIG library build
 
-PYTHON ?= python3
-SPRIG ?= $(PYTHON) -m sprig.cli
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+SPRIG := $(PYTHON) -m sprig.cli
 STEP := scripts/step
 CONFIGS := signoff/central.toml
 
-.PHONY: all cells check test widths signoff pending clean
+.PHONY: all cells check test signoff pending clean
 
 all: cells
 
+# Python environment, remade when pyproject.toml changes
+$(VENV)/ready: pyproject.toml
+	@echo "[make] Python environment in $(VENV)"
+	rm -rf $(VENV)
+	python3.11 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
+
 # cells through their PCells: GDS, CDL, LEF and Verilog
-cells:
+cells: $(VENV)/ready
 	@$(STEP) cells $(SPRIG) cell --all --out build
 
-test:
+test: $(VENV)/ready
 	@$(STEP) tests $(PYTHON) -m pytest -v -p no:cacheprovider
-
-# own width check from the prBoundary, in place of signoff's bounding box
-widths: cells
-	@$(STEP) widths $(SPRIG) widths signoff/central.limits.toml
 
 signoff: cells
 	@for config in $(CONFIGS); do $(STEP) "signoff $$config" signoff run $$config || exit 1; done
@@ -27,7 +32,7 @@ pending:
 	@echo "[make] open items in signoff/pending:"
 	@grep -v -E '^\s*(#|$$)' signoff/pending || echo "[make] none"
 
-check: cells test widths signoff pending
+check: cells test signoff pending
 
 clean:
 	rm -rf build

@@ -162,3 +162,23 @@ now gives.
      - The CI budget is 100 core-minutes, split among installation and tests, characterisation, block flows, the block simulation and both ``signoff`` runs as the README's section CI budget gives.
        Each 4-bit flip-flop gets 10 core-minutes of characterisation at two corners.
      - The wall time and core-minutes that ``.ci/run`` prints at its end, and the pending row for the flip-flop characterisation budget until it is measured.
+
+Found in use
+------------
+
+.. list-table:: Faults found while building the library
+   :header-rows: 1
+   :widths: 14 27 8 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1 Width rows stated at the prBoundary
+     - ``signoff`` measures width_um at the layout's bounding box, which holds the NWell drawn 0.24 um beyond each side of the prBoundary.
+       sp_tgmux2_1 read 3.36 um against a 2.88 um row and could never pass.
+     - medium
+     - Each width row states the drawn extent, the prBoundary width of the same site count plus 0.48 um.
+       No site count changed, and the project's own prBoundary width check was removed.
+     - The spec check of every ``signoff run``.

@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from sprig import KIT, ROOT, build, draw, pcells, pins, template, width
+from sprig import KIT, ROOT, build, draw, pcells, pins, template
 from sprig.views import cdl, lef, verilog
 
 
@@ -56,21 +56,6 @@ def command_cell(args):
         make_cell(name, Path(args.out))
 
 
-def command_widths(args):
-    numbers = template.load()
-    cells = args.names or sorted(pcells.CELLS)
-    results = width.judge(args.limits, str(Path(args.out) / "gds" / "{cell}.gds"), cells,
-                          numbers["layers"]["boundary"])
-    site = numbers["row"]["site_width"]
-    for name, cell, _, _ in width.rows(args.limits):
-        if cell not in cells:
-            print(f"{name}: {cell} is not in the library yet, so the row is not judged here (see signoff/pending)")
-    for name, value, limit, stretch, met in results:
-        kind = "stretch" if stretch else "binding"
-        verdict = "met" if met else "missed"
-        print(f"{name}: {value:g} um = {value / site:g} sites, at most {limit:g} um ({kind}), {verdict}")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sprig", description="SPRIG cells for IHP SG13G2")
     parser.add_argument("--kit", default=KIT, help=f"process kit (only {KIT})")
@@ -82,12 +67,6 @@ def main(argv=None):
     cell.add_argument("--out", default="build", help="output folder (default build)")
     cell.set_defaults(run=command_cell)
 
-    widths = commands.add_parser("widths", help="prBoundary widths against the width rows of a limits file")
-    widths.add_argument("limits")
-    widths.add_argument("names", nargs="*", metavar="NAME")
-    widths.add_argument("--out", default="build", help="folder that holds gds/ (default build)")
-    widths.set_defaults(run=command_widths)
-
     args = parser.parse_args(argv)
     if args.kit != KIT:
         print(f"sprig: kit {args.kit!r} is not supported; SPRIG cells are drawn for {KIT} only", file=sys.stderr)
@@ -95,7 +74,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (build.UnknownCell, template.TemplateError, draw.DrawError, lef.LefError,
-            cdl.SchematicError, pins.PinError, width.WidthError, ValueError) as error:
+            cdl.SchematicError, pins.PinError, ValueError) as error:
         print(f"sprig: {error}", file=sys.stderr)
         return 1
     return 0

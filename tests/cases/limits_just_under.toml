@@ -1,7 +1,0 @@
-kind = "cells"
-kit = "ihp-sg13g2"
-
-[[spec]]
-name = "sp_tgmux2_1_width"
-figure = "sp_tgmux2_1.width_um"
-max = 2.875

@@ -21,15 +21,14 @@ are not drawn yet. `signoff/pending` lists them with every other open item.
 
 ## Use
 
-You need the ihp-sg13g2 PDK under `$PDK_ROOT`, KLayout with its Python module, Magic, Netgen, ngspice and the
-sign-off command `signoff`. The project's own code is the Python package `sprig` (Python 3.11):
-
-    python3 -m venv build/venv && build/venv/bin/pip install -e '.[test]'
-
-On a fresh machine two commands build and check the library:
+You need the ihp-sg13g2 PDK under `$PDK_ROOT`, Python 3.11 as `python3.11`, KLayout, Magic, Netgen, ngspice
+and the sign-off command `signoff`. Two commands build and check the library in a fresh clone:
 
     make          # every cell through its PCell: build/gds, build/cdl, build/lef, build/verilog
-    make check    # the views, the project's tests, the width rows and signoff run signoff/central.toml
+    make check    # the cells, the project's tests and signoff run signoff/central.toml
+
+The first of them creates the Python environment `build/venv` from `pyproject.toml` and installs the package
+`sprig` in it. Both commands make it again when `pyproject.toml` is newer, and every Python step runs in it.
 
 `sprig cell NAME --out build/` builds one cell. Each script prints its steps and their times as it runs.
 
@@ -50,9 +49,7 @@ The specification's limits are the locked files `signoff/central.limits.toml` an
 They are copies made with `rsync -rl --exclude pending` from the project's lock and are never edited here.
 
 Where `signoff` cannot judge a figure as the library needs, the pending row starts with `tool:` and a check of
-the project's own stands in. The width rows are such a case: `signoff` reads a cell's width from its
-bounding box, which includes the NWell overhang of 0.24 um that the kit's cells also draw, so `make check`
-runs `sprig widths`, which reads the width from the prBoundary.
+the project's own stands in. No such row is open today.
 
 ## CI budget
 
