@@ -5,10 +5,12 @@ PYTHON := $(VENV)/bin/python
 SPRIG := $(PYTHON) -m sprig.cli
 STEP := scripts/step
 CONFIGS := signoff/central.toml
+CELLS := sp_tgmux2_1 sp_xnx2_1
+CORNERS := typ,slow
 
-.PHONY: all cells check test signoff pending clean
+.PHONY: all cells extract char views commit-views check test signoff pending clean
 
-all: cells
+all: views
 
 # Python environment, remade when pyproject.toml changes
 $(VENV)/ready: pyproject.toml
@@ -20,19 +22,37 @@ $(VENV)/ready: pyproject.toml
 
 # cells through their PCells: GDS, CDL, LEF and Verilog
 cells: $(VENV)/ready
-	@$(STEP) cells $(SPRIG) cell --all --out build
+	@$(STEP) cells $(SPRIG) cell $(CELLS) --out build
+
+# netlists with parasitics, as signoff simulates them
+extract: cells
+	@$(STEP) extract signoff extract signoff/central.toml $(CELLS)
+
+# Liberty at the typical and slow corners
+char: extract
+	@$(STEP) char $(SPRIG) char --corner $(CORNERS) $(CELLS) --out build
+
+# merged Liberty, LEF and Verilog with delays from the typical Liberty
+views: char
+	@$(STEP) views $(SPRIG) views $(CELLS) --out build
+
+# copy the built library views over the committed ones
+commit-views:
+	cp build/lib/sprig_typ_1p20V_25C.lib build/lib/sprig_slow_1p08V_125C.lib lib/
+	cp build/lef/sprig.lef lef/
+	cp build/verilog/sprig.v verilog/
 
 test: $(VENV)/ready
 	@$(STEP) tests $(PYTHON) -m pytest -v -p no:cacheprovider
 
-signoff: cells
+signoff: views
 	@for config in $(CONFIGS); do $(STEP) "signoff $$config" signoff run $$config || exit 1; done
 
 pending:
 	@echo "[make] open items in signoff/pending:"
 	@grep -v -E '^\s*(#|$$)' signoff/pending || echo "[make] none"
 
-check: cells test signoff pending
+check: views test signoff pending
 
 clean:
 	rm -rf build

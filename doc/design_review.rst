@@ -9,7 +9,7 @@ Their figures are therefore not figures of the project's cells.
 The architecture was then fixed as each row of the table below says.
 
 Every finding must be covered by a test or run in the project.
-Today only sp_tgmux2_1 and sp_xnx2_1 are drawn, and ``signoff run signoff/central.toml`` runs the drawn checks on them (drc, abutment, lvs, pex, lef and original).
+Today only sp_tgmux2_1 and sp_xnx2_1 are drawn, and ``signoff run signoff/central.toml`` runs the drawn checks (drc, abutment, lvs, pex, lef and original) and the model checks (logic, liberty, arcs and rebuilt) on them.
 Most covering tests depend on a later part of the work, and the last column names that part.
 When you change the architecture, the change goes through the same review and its findings are added to this table.
 
@@ -55,8 +55,8 @@ When you change the architecture, the change goes through the same review and it
        In CI the transistor run of the block is at the typical corner only, and the signoff benches use the adder core without registers.
        Measured times are printed by the scripts and given in each closing note.
      - The step times printed during ``make check`` and the closing notes.
-       The ``sprig`` commands print their step times today.
-       The characterisation budgets can be checked once the characteriser exists (not built yet).
+       ``sprig char`` prints the wall time of each cell and corner, and the datasheets give the core-minutes of each combinational cell.
+       The flip-flop budget is checked with the first flip-flop (not drawn yet).
    * - R5 Platform ignores ADDITIONAL_LIBS, tracks swapped
      - With ADDITIONAL_LIBS set, ``make print-LIB_FILES`` listed the kit's Liberty alone, and Yosys stopped with "unknown module 'sp_dca_1'".
        The shipped make_tracks.tcl puts Metal1 at 0.48 um and Metal2 at 0.42 um.
@@ -110,8 +110,7 @@ When you change the architecture, the change goes through the same review and it
      - low
      - ``sprig cell`` uses the freshly characterised Liberty when it exists and the committed one otherwise, and the model header says which.
        ``make views`` runs after characterisation.
-     - The rebuilt check of the committed Verilog (planned with the characteriser and ``make views``; not built yet).
-       Until then ``sprig cell`` writes a model with no specify block, and its header says so.
+     - The rebuilt check of ``signoff run signoff/central.toml`` on the committed verilog/sprig.v, and its liberty check that every specify delay comes from the Liberty.
 
 Second review
 -------------

@@ -1,12 +1,19 @@
 """sprig command line"""
 
 import argparse
+import os
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from sprig import KIT, ROOT, build, draw, pcells, pins, template
-from sprig.views import cdl, lef, verilog
+from sprig import KIT, ROOT, build, draw, logic, pcells, pins, template
+from sprig.char import liberty as liberty_writer
+from sprig.char import run as char_run
+from sprig.char.deck import DeckError
+from sprig.char.waves import WaveError
+from sprig.compare import CompareError
+from sprig.views import cdl, lef, library, verilog
 
 
 class Step:
@@ -41,10 +48,115 @@ def make_cell(name, out):
         lef.write(layout, cell, numbers, declaration.PINS, out / "lef" / f"{name}.lef")
 
     with Step(f"{name}: Verilog"):
-        verilog.write(name, declaration.PINS, declaration.FUNCTIONS, out / "verilog" / f"{name}.v")
+        delays, source = cell_delays(name, numbers, out)
+        verilog.write(name, declaration.PINS, declaration.FUNCTIONS, out / "verilog" / f"{name}.v", delays, source)
+        print(f"    delays: {source or 'none, no Liberty holds the cell yet'}")
+
+
+def typical(numbers):
+    for corner in numbers["corner"]:
+        if corner["process"] == "tt":
+            return corner
+    raise template.TemplateError("the template has no typical corner")
+
+
+def cell_delays(name, numbers, out):
+    """Delays from the freshly characterised Liberty where there is one, else from the committed library"""
+    corner = typical(numbers)
+    fresh = out / "lib" / corner["name"] / f"{name}.lib"
+    committed = ROOT / "lib" / f"{library.library_name(corner)}.lib"
+    for path in (fresh, committed):
+        if path.is_file():
+            delays, source = library.model_delays(name, path)
+            if delays is not None:
+                return delays, source
+    return None, None
 
 
 def command_cell(args):
+    for name in cell_names(args):
+        make_cell(name, Path(args.out))
+
+
+def corners(text, numbers):
+    """Corners named in full or by their first word, such as typ or slow"""
+    chosen = []
+    for word in text.split(","):
+        matches = [c for c in numbers["corner"] if word in (c["name"], c["name"].split("_")[0])]
+        if len(matches) != 1:
+            known = ", ".join(c["name"] for c in numbers["corner"])
+            raise template.TemplateError(f"corner {word!r} is not one of {known}")
+        chosen.append(matches[0])
+    return chosen
+
+
+def characterise_one(name, corner, out):
+    """One cell at one corner, in a process of its own"""
+    numbers = template.load()
+    declaration = pcells.CELLS[name]
+    start = time.monotonic()
+    netlist = Path(out) / "extracted" / f"{name}.spice"
+    result = char_run.characterise(name, declaration.PINS, declaration.FUNCTIONS, netlist, corner,
+                                   numbers["char"], draw.kit_root(), Path(out) / "char" / name / corner["name"])
+    path = library.write_cell_liberty(result, numbers, out)
+    return name, corner["name"], path, time.monotonic() - start, time.process_time()
+
+
+def command_char(args):
+    numbers = template.load()
+    chosen = corners(args.corner, numbers)
+    names = cell_names(args)
+    jobs = [(name, corner) for name in names for corner in chosen]
+    workers = max(1, min(args.jobs or os.cpu_count() or 1, len(jobs)))
+    print(f"[sprig] characterising {len(jobs)} cell corners in {workers} processes", flush=True)
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(characterise_one, name, corner, args.out) for name, corner in jobs]
+        for future in futures:
+            name, corner, path, wall, _ = future.result()
+            print(f"[sprig] {name} at {corner}: {path} in {wall:.1f} s", flush=True)
+
+
+def command_views(args):
+    numbers = template.load()
+    names = cell_names(args)
+    out = Path(args.out)
+    with Step("library views"):
+        for corner in numbers["corner"]:
+            print(f"    {library.write_liberty(names, corner, numbers, out)}")
+        print(f"    {library.write_lef(names, out)}")
+        typical_lib = out / "lib" / f"{library.library_name(typical(numbers))}.lib"
+        print(f"    {library.write_verilog(names, typical_lib, out)}")
+
+
+def command_compare(args):
+    from sprig import compare
+
+    # the nearest kit cell and the driver must have been extracted with signoff extract
+    numbers = template.load()
+    if args.kit_cell not in compare.KIT_CELLS:
+        raise compare.CompareError(f"no comparison is set up against {args.kit_cell}; "
+                                   f"known: {', '.join(compare.KIT_CELLS)}")
+    if args.name not in pcells.CELLS:
+        raise build.UnknownCell(f"unknown cell {args.name}")
+    declaration = pcells.CELLS[args.name]
+    kit_cell = compare.KIT_CELLS[args.kit_cell]
+    sprig_side = compare.Side(args.name, [p for p, k in declaration.PINS.items() if k == "INPUT"],
+                              [p for p, k in declaration.PINS.items() if k == "OUTPUT"],
+                              declaration.FUNCTIONS, library.area(args.name, numbers))
+    kit_side = compare.Side(args.kit_cell, kit_cell["inputs"], list(kit_cell["functions"]), kit_cell["functions"],
+                            kit_cell["area"])
+    out = Path(args.out)
+    netlists = {cell: out / "extracted" / f"{cell}.spice" for cell in (args.name, args.kit_cell, compare.DRIVER)}
+    for corner in corners(args.corner, numbers):
+        with Step(f"{args.name} against {args.kit_cell} at {corner['name']}"):
+            folder = out / "compare" / f"{args.name}_{corner['name']}"
+            result = compare.compare(sprig_side, kit_side, corner, draw.kit_root(), netlists, folder)
+            text = compare.table(result, sprig_side, kit_side, corner)
+            (folder / "table.md").write_text(text)
+            print(text)
+
+
+def cell_names(args):
     unknown = [name for name in args.names if name not in pcells.CELLS]
     if unknown:
         known = ", ".join(sorted(pcells.CELLS))
@@ -52,8 +164,7 @@ def command_cell(args):
     names = sorted(pcells.CELLS) if args.all else args.names
     if not names:
         raise build.UnknownCell("name at least one cell, or give --all")
-    for name in names:
-        make_cell(name, Path(args.out))
+    return names
 
 
 def main(argv=None):
@@ -67,6 +178,27 @@ def main(argv=None):
     cell.add_argument("--out", default="build", help="output folder (default build)")
     cell.set_defaults(run=command_cell)
 
+    char = commands.add_parser("char", help="characterise cells on their extracted netlists and write Liberty")
+    char.add_argument("names", nargs="*", metavar="NAME")
+    char.add_argument("--all", action="store_true", help="every cell of the library")
+    char.add_argument("--corner", default="typ,slow", help="corners, comma-separated (default typ,slow)")
+    char.add_argument("--out", default="build", help="build folder that holds extracted/ (default build)")
+    char.add_argument("--jobs", type=int, default=0, help="processes at once (default: one a core)")
+    char.set_defaults(run=command_char)
+
+    views = commands.add_parser("views", help="merged Liberty, LEF and Verilog of the characterised cells")
+    views.add_argument("names", nargs="*", metavar="NAME")
+    views.add_argument("--all", action="store_true", help="every cell of the library")
+    views.add_argument("--out", default="build", help="build folder (default build)")
+    views.set_defaults(run=command_views)
+
+    compare_parser = commands.add_parser("compare", help="a cell against its nearest kit cell, after extraction")
+    compare_parser.add_argument("name")
+    compare_parser.add_argument("kit_cell")
+    compare_parser.add_argument("--corner", default="typ,slow", help="corners, comma-separated (default typ,slow)")
+    compare_parser.add_argument("--out", default="build", help="build folder that holds extracted/ (default build)")
+    compare_parser.set_defaults(run=command_compare)
+
     args = parser.parse_args(argv)
     if args.kit != KIT:
         print(f"sprig: kit {args.kit!r} is not supported; SPRIG cells are drawn for {KIT} only", file=sys.stderr)
@@ -74,7 +206,8 @@ def main(argv=None):
     try:
         args.run(args)
     except (build.UnknownCell, template.TemplateError, draw.DrawError, lef.LefError,
-            cdl.SchematicError, pins.PinError, ValueError) as error:
+            cdl.SchematicError, pins.PinError, logic.LogicError, char_run.CharError, DeckError, WaveError,
+            liberty_writer.LibertyError, library.ViewError, verilog.DelayError, CompareError, ValueError) as error:
         print(f"sprig: {error}", file=sys.stderr)
         return 1
     return 0

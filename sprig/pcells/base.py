@@ -12,6 +12,7 @@ class SprigCell(db.PCellDeclarationHelper):
     SITES = None
     PINS = {}
     FUNCTIONS = {}
+    NOTES = {}
     SIZES = {}
 
     def __init__(self):

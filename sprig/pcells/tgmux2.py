@@ -9,7 +9,9 @@ class TgMux2(SprigCell):
     NAME = "sp_tgmux2_1"
     SITES = 6
     PINS = {"A0": "INPUT", "A1": "INPUT", "S": "INPUT", "X": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
-    FUNCTIONS = {"X": "S ? A1 : A0"}
+    FUNCTIONS = {"X": "(!S & A0) | (S & A1)"}
+    NOTE = "transmission gate input: the capacitance holds the smallest load of the grid, 0.001 pF, passed on from X"
+    NOTES = {"A0": NOTE, "A1": NOTE}
     SIZES = {
         "wn_inv": ("select inverter NMOS width (um)", 0.42),
         "wp_inv": ("select inverter PMOS width (um)", 0.60),

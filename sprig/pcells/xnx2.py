@@ -9,7 +9,7 @@ class Xnx2(SprigCell):
     NAME = "sp_xnx2_1"
     SITES = 10
     PINS = {"A": "INPUT", "B": "INPUT", "X": "OUTPUT", "XN": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
-    FUNCTIONS = {"X": "A ^ B", "XN": "~(A ^ B)"}
+    FUNCTIONS = {"X": "A ^ B", "XN": "!(A ^ B)"}
     SIZES = {
         "wn": ("NMOS width (um)", 0.64),
         "wp": ("PMOS width (um)", 0.84),

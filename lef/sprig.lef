@@ -1,0 +1,172 @@
+# sprig.lef: written by sprig views from the cells' LEF; do not edit
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO sp_tgmux2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN sp_tgmux2_1 0 0 ;
+  SIZE 2.88 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.476 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.335 1.535 1.55 2.245 ;
+        RECT 1.39 0.9 1.55 1.535 ;
+        RECT 1.39 2.245 1.55 3.17 ;
+    END
+  END A0
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.476 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.295 1.535 2.57 2.245 ;
+        RECT 2.41 0.9 2.57 1.535 ;
+        RECT 2.41 2.245 2.57 3.17 ;
+    END
+  END A1
+  PIN S
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3146 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.375 1.46 0.585 2.245 ;
+    END
+  END S
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.532 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.815 1.535 2.06 2.245 ;
+        RECT 1.9 0.9 2.06 1.535 ;
+        RECT 1.9 2.245 2.06 3.17 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 2.88 4 ;
+        RECT 0.23 2.84 0.39 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 2.88 0.22 ;
+        RECT 0.23 0.22 0.39 1.07 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.88 0.81 1.04 3.1 ;
+  END
+END sp_tgmux2_1
+
+MACRO sp_xnx2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN sp_xnx2_1 0 0 ;
+  SIZE 4.8 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3848 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.775 1.45 2.545 1.785 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3848 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.375 1.45 0.585 2.245 ;
+    END
+  END B
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1924 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.5288 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.83 0.75 2.99 1.53 ;
+        RECT 2.83 1.53 4.18 1.69 ;
+        RECT 3.34 2.55 3.55 3.15 ;
+        RECT 3.39 1.69 4.18 1.825 ;
+        RECT 3.39 1.825 3.945 2.245 ;
+        RECT 3.39 2.245 3.55 2.55 ;
+        RECT 4.02 1.48 4.18 1.53 ;
+    END
+  END X
+  PIN XN
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5032 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.215 2.375 4.52 3.085 ;
+        RECT 4.36 0.75 4.52 2.375 ;
+        RECT 4.36 3.085 4.52 3.15 ;
+    END
+  END XN
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 4.8 4 ;
+        RECT 0.28 2.99 0.44 3.56 ;
+        RECT 2.32 2.99 2.48 3.56 ;
+        RECT 3.85 2.99 4.01 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 4.8 0.22 ;
+        RECT 0.28 0.22 0.44 1.01 ;
+        RECT 1.3 0.22 1.46 1.01 ;
+        RECT 3.595 0.22 3.755 1.01 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.79 0.75 0.95 1.97 ;
+      RECT 0.79 1.97 3.21 2.13 ;
+      RECT 1.3 2.13 1.46 3.15 ;
+      RECT 1.81 2.31 2.99 2.47 ;
+      RECT 1.81 2.47 1.97 3.15 ;
+      RECT 2.83 2.47 2.99 3.15 ;
+  END
+END sp_xnx2_1
+
+END LIBRARY

@@ -1,0 +1,205 @@
+"""ngspice deck for one cell at one corner"""
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from sprig.logic import Expression, states
+
+MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi"]
+SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+
+# use gear integration with a tight truncation error, because the default let small delays drift by 20%
+OPTIONS = "method=gear trtol=0.2 reltol=1e-3 klu"
+
+# current drawn from a high output to find its source
+PROBE_UA = 1.0
+
+# a straight ramp spans the 20 to 80% slew divided by this share of the swing
+SLEW_SHARE = 0.6
+
+
+class DeckError(Exception):
+    pass
+
+
+@dataclass
+class Instance:
+    name: str
+    arc: int
+    side: dict
+    load: int
+
+
+def ports(netlist, cell):
+    """Port order of the cell's .subckt line in the extracted netlist"""
+    try:
+        lines = Path(netlist).read_text().splitlines()
+    except OSError:
+        raise DeckError(f"{netlist}: extracted netlist not found") from None
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise DeckError(f"{netlist}: no .subckt {cell}")
+
+
+def ramp_ns(slew_ns):
+    return slew_ns / SLEW_SHARE
+
+
+def timing(slew_ns, settle_ns):
+    """Rising edge start, falling edge start, stop time and largest step, in ns"""
+    ramp = ramp_ns(slew_ns)
+    rise = 0.05
+    fall = rise + ramp + settle_ns
+    stop = fall + ramp + settle_ns
+    step = 0.05
+    return rise, fall, stop, step
+
+
+class Deck:
+    def __init__(self, cell, pins, functions, netlist, arcs, corner, grid, kit_root):
+        self.cell = cell
+        self.netlist = Path(netlist)
+        self.ports = ports(netlist, cell)
+        self.inputs = [pin for pin, kind in pins.items() if kind == "INPUT"]
+        self.outputs = [pin for pin, kind in pins.items() if kind == "OUTPUT"]
+        for pin in pins:
+            if pin not in self.ports:
+                raise DeckError(f"{netlist}: {cell} has no port {pin}")
+        self.arcs = arcs
+        self.corner = corner
+        self.grid = grid
+        self.kit_root = Path(kit_root)
+        if corner["process"] not in SECTIONS:
+            raise DeckError(f"corner {corner['name']}: no model section for process {corner['process']!r}")
+
+        # one instance for each arc, sensitising side state and load
+        self.instances = []
+        for index, arc in enumerate(arcs):
+            for side_index, side in enumerate(arc.sides):
+                for load in range(len(grid["loads_pf"])):
+                    name = f"a{index}s{side_index}l{load}"
+                    self.instances.append(Instance(name, index, side, load))
+        self.leakage_states = list(states(self.inputs))
+
+        # one probe for each state and high output, to tell whether the supply or an input holds it up
+        self.probes = []
+        for index, state in enumerate(self.leakage_states):
+            for output in self.outputs:
+                if Expression(functions[output]).value(state):
+                    self.probes.append((index, state, output))
+
+    def _call(self, name, nets):
+        return f"x{name} " + " ".join(nets[port] for port in self.ports) + f" {self.cell}"
+
+    def _instance(self, instance):
+        arc = self.arcs[instance.arc]
+        nets = {"VSS": "0", "VDD": f"d_{instance.name}"}
+        for pin in self.inputs:
+            if pin == arc.related:
+                nets[pin] = f"i_{instance.name}"
+            else:
+                nets[pin] = "hi" if instance.side[pin] else "0"
+        for pin in self.outputs:
+            nets[pin] = f"o_{instance.name}_{pin}"
+        lines = [
+            f"vd_{instance.name} d_{instance.name} 0 {{vdd}}",
+            f"vi_{instance.name} i_{instance.name} 0 pwl(0 0 {{rise}} 0 {{rise+ramp}} {{vdd}} "
+            f"{{fall}} {{vdd}} {{fall+ramp}} 0)",
+            self._call(instance.name, nets),
+        ]
+        small = self.grid["loads_pf"][0]
+        for pin in self.outputs:
+            load = self.grid["loads_pf"][instance.load] if pin == arc.output else small
+            lines.append(f"c_{instance.name}_{pin} o_{instance.name}_{pin} 0 {load}p")
+        return lines
+
+    def _leakage(self, index, state):
+        # give the high inputs a source of their own, because an off gate leaks through them too
+        nets = {"VSS": "0", "VDD": f"d_q{index}"}
+        for pin in self.inputs:
+            nets[pin] = f"h_q{index}" if state[pin] else "0"
+        for pin in self.outputs:
+            nets[pin] = f"o_q{index}_{pin}"
+        return [f"vd_q{index} d_q{index} 0 {{vdd}}", f"vh_q{index} h_q{index} 0 {{vdd}}",
+                self._call(f"q{index}", nets)]
+
+    def _probe(self, index, state, output):
+        # pull a small current out of the high output, and see which source gives it
+        name = f"p{index}{output}"
+        nets = {"VSS": "0", "VDD": f"d_{name}"}
+        for pin in self.inputs:
+            nets[pin] = f"h_{name}" if state[pin] else "0"
+        for pin in self.outputs:
+            nets[pin] = f"o_{name}_{pin}"
+        return [f"vd_{name} d_{name} 0 {{vdd}}", f"vh_{name} h_{name} 0 {{vdd}}",
+                self._call(name, nets), f"is_{name} o_{name}_{output} 0 {PROBE_UA}u"]
+
+    def leakage_columns(self):
+        columns = []
+        for index in range(len(self.leakage_states)):
+            columns += [f"i(vd_q{index})", f"i(vh_q{index})"]
+        for index, _, output in self.probes:
+            columns += [f"i(vd_p{index}{output})"]
+        return columns
+
+    def columns(self):
+        """Vectors written for each slew, after the time column"""
+        vectors = [f"v(i_{self.instances[0].name})"]
+        for instance in self.instances:
+            output = self.arcs[instance.arc].output
+            vectors += [f"v(o_{instance.name}_{output})", f"i(vd_{instance.name})", f"i(vi_{instance.name})"]
+        return vectors
+
+    def text(self):
+        corner = self.corner
+        slews = self.grid["slews_ns"]
+        settle = self.grid["settle_ns"]
+        rise, fall, _, _ = timing(slews[0], settle)
+        lines = [
+            f"characterisation of {self.cell} at {corner['name']}",
+            f".lib {self.kit_root / MODELS} {SECTIONS[corner['process']]}",
+            f".temp {corner['temp']}",
+            f".param vdd={corner['vdd']}",
+            f".param ramp={ramp_ns(slews[0])}n rise={rise}n fall={fall}n",
+            f".include {self.netlist.resolve()}",
+            f".option {OPTIONS}",
+            "vhi hi 0 {vdd}",
+        ]
+
+        # arc instances
+        for instance in self.instances:
+            lines += self._instance(instance)
+
+        # leakage instances, one for each input state
+        for index, state in enumerate(self.leakage_states):
+            lines += self._leakage(index, state)
+        for probe in self.probes:
+            lines += self._probe(*probe)
+
+        # one transient for each input slew
+        lines += [".control", "set wr_singlescale", "set wr_vecnames", "op",
+                  "wrdata leakage.txt " + " ".join(self.leakage_columns())]
+        vectors = " ".join(self.columns())
+        for index, slew in enumerate(slews):
+            rise, fall, stop, step = timing(slew, settle)
+            if index:
+                lines += [f"alterparam ramp={ramp_ns(slew)}n", f"alterparam fall={fall}n", "reset"]
+            lines += [f"tran {step}n {stop}n", f"wrdata slew{index}.txt {vectors}"]
+        lines += [".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+
+def spiceinit(kit_root):
+    """Run folder settings: one thread, the kit's compiled device models"""
+    folder = Path(kit_root) / "libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {folder / name}" for name in OSDI]
+    return "\n".join(lines) + "\n"
+
+
+def environment():
+    return dict(os.environ, OMP_NUM_THREADS="1")

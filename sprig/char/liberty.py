@@ -1,0 +1,169 @@
+"""Liberty from characterisation results"""
+
+from sprig.logic import Expression, minterm
+
+# units, thresholds and defaults as in the kit's own Liberty
+HEADER = """  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.006;
+  default_input_pin_cap : 0.006;
+  default_leakage_power_density : 0;
+  default_max_capacitance : 0.3;
+  default_max_fanout : 8;
+  default_max_transition : 2.5074;
+  default_output_pin_cap : 0;
+  in_place_swap_mode : match_footprint;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;"""
+
+
+class LibertyError(Exception):
+    pass
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def row(values):
+    return '"' + ", ".join(number(v) for v in values) + '"'
+
+
+def table(kind, template, values, slews, loads, indent):
+    pad = " " * indent
+    lines = [f"{pad}{kind} ({template}) {{",
+             f"{pad}  index_1 ({row(slews)});",
+             f"{pad}  index_2 ({row(loads)});",
+             f"{pad}  values ( \\"]
+    for index, values_row in enumerate(values):
+        end = ", \\" if index < len(values) - 1 else " \\"
+        lines.append(f"{pad}    {row(values_row)}{end}")
+    lines += [f"{pad}  );", f"{pad}}}"]
+    return lines
+
+
+def templates(slews, loads):
+    return [
+        "  lu_table_template (delay_7x7) {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 ({row(slews)});",
+        f"    index_2 ({row(loads)});",
+        "  }",
+        "  power_lut_template (energy_7x7) {",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 ({row(slews)});",
+        f"    index_2 ({row(loads)});",
+        "  }",
+    ]
+
+
+def check_result(result):
+    """Every figure that the writer needs must be there and finite"""
+    for key in ("cell", "corner", "slews_ns", "loads_pf", "arcs", "capacitance_pf", "leakage_pw"):
+        if key not in result:
+            raise LibertyError(f"characterisation result has no {key}")
+    shape = (len(result["slews_ns"]), len(result["loads_pf"]))
+    for arc in result["arcs"]:
+        for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power"):
+            values = arc.get(key)
+            if not values or len(values) != shape[0] or any(len(r) != shape[1] for r in values):
+                raise LibertyError(f"{result['cell']}: {arc.get('related')} to {arc.get('output')} {key} "
+                                   f"is not a {shape[0]} by {shape[1]} table")
+            if any(v != v or v in (float("inf"), float("-inf")) for r in values for v in r):
+                raise LibertyError(f"{result['cell']}: {key} holds a value that is not finite")
+    if not result["arcs"]:
+        raise LibertyError(f"{result['cell']}: no timing arc")
+
+
+def cell_group(result, area, pins, functions, notes=None):
+    """The cell group of one cell, as lines"""
+    check_result(result)
+    slews, loads = result["slews_ns"], result["loads_pf"]
+    notes = notes or {}
+    leakage = result["leakage_pw"]
+    lines = [f"  cell ({result['cell']}) {{",
+             f"    area : {number(area)};",
+             f"    cell_leakage_power : {number(sum(s['value'] for s in leakage) / len(leakage))};"]
+    for state in leakage:
+        lines += ["    leakage_power () {",
+                  f"      value : {number(state['value'])};",
+                  f'      when : "{minterm(state["when"])}";',
+                  "    }"]
+
+    for pin, kind in pins.items():
+        if kind == "INPUT":
+            if pin not in result["capacitance_pf"]:
+                raise LibertyError(f"{result['cell']}: no capacitance for input {pin}")
+            cap = result["capacitance_pf"][pin]
+            lines += [f"    pin ({pin}) {{", "      direction : input;"]
+            if pin in notes:
+                lines.append(f"      /* {notes[pin]} */")
+            lines += [f"      capacitance : {number((cap['rise'] + cap['fall']) / 2)};",
+                      f"      rise_capacitance : {number(cap['rise'])};",
+                      f"      fall_capacitance : {number(cap['fall'])};",
+                      f"      max_transition : {number(slews[-1])};",
+                      "    }"]
+
+    for pin, kind in pins.items():
+        if kind != "OUTPUT":
+            continue
+        lines += [f"    pin ({pin}) {{", "      direction : output;",
+                  f'      function : "{Expression(functions[pin]).render("liberty")}";',
+                  f"      max_capacitance : {number(loads[-1])};"]
+        arcs = [arc for arc in result["arcs"] if arc["output"] == pin]
+        if not arcs:
+            raise LibertyError(f"{result['cell']}: output {pin} has no timing arc")
+        for arc in arcs:
+            lines += ["      timing () {", f'        related_pin : "{arc["related"]}";',
+                      f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
+            if arc["when"]:
+                lines.append(f'        when : "{arc["when"]}";')
+            for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                lines += table(key, "delay_7x7", arc[key], slews, loads, 8)
+            lines.append("      }")
+        for arc in arcs:
+            lines += ["      internal_power () {", f'        related_pin : "{arc["related"]}";']
+            if arc["when"]:
+                lines.append(f'        when : "{arc["when"]}";')
+            for key in ("rise_power", "fall_power"):
+                lines += table(key, "energy_7x7", arc[key], slews, loads, 8)
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def library(name, corner, slews, loads, groups, generator):
+    """A whole library around cell groups"""
+    lines = [f"/* {name}: written by {generator}; do not edit */",
+             f"library ({name}) {{", HEADER,
+             f"  nom_process : 1;",
+             f"  nom_temperature : {number(corner['temp'])};",
+             f"  nom_voltage : {number(corner['vdd'])};",
+             f"  operating_conditions ({name}) {{",
+             "    process : 1;",
+             f"    temperature : {number(corner['temp'])};",
+             f"    voltage : {number(corner['vdd'])};",
+             "  }",
+             f"  default_operating_conditions : {name};"]
+    lines += templates(slews, loads)
+    for group in groups:
+        lines += group
+    lines.append("}")
+    return "\n".join(lines) + "\n"

@@ -24,19 +24,63 @@ are not drawn yet. `signoff/pending` lists them with every other open item.
 You need the ihp-sg13g2 PDK under `$PDK_ROOT`, Python 3.11 as `python3.11`, KLayout, Magic, Netgen, ngspice
 and the sign-off command `signoff`. Two commands build and check the library in a fresh clone:
 
-    make          # every cell through its PCell: build/gds, build/cdl, build/lef, build/verilog
-    make check    # the cells, the project's tests and signoff run signoff/central.toml
+    make          # the cells, their extracted netlists, Liberty at two corners and the library views
+    make check    # the same, then the project's tests and signoff run signoff/central.toml
 
 The first of them creates the Python environment `build/venv` from `pyproject.toml` and installs the package
 `sprig` in it. Both commands make it again when `pyproject.toml` is newer, and every Python step runs in it.
 
-`sprig cell NAME --out build/` builds one cell. Each script prints its steps and their times as it runs.
+`make` runs these steps, which you can also run one at a time. Each prints its steps and their times.
+
+| Step | Command | Output in build/ |
+|---|---|---|
+| Layout and cell views | `sprig cell NAME --out build` | gds/, cdl/, lef/ and verilog/ for each cell |
+| Extraction | `signoff extract signoff/central.toml NAME` | extracted/NAME.spice |
+| Characterisation | `sprig char --corner typ,slow NAME` | lib/CORNER/NAME.lib, with the runs in char/NAME/CORNER/ |
+| Library views | `sprig views NAME ...` | lib/sprig_CORNER.lib, lef/sprig.lef, verilog/sprig.v |
+| Kit comparison | `sprig compare NAME KITCELL` | compare/NAME_CORNER/table.md |
+
+The library views are committed in `lib/`, `lef/` and `verilog/`. After a change that moves them, run
+`make commit-views` and commit the result. `signoff` compares the committed views with the ones just built.
 
 To place the PCells in the KLayout application, start it with the library macro:
 
     klayout -rm scripts/sprig_pcells.py
 
 The library SPRIG then holds one PCell for each cell, with the device widths as parameters.
+
+## Characterisation
+
+`sprig char` runs one ngspice session for each cell and corner, on the netlist that `signoff extract` writes,
+with the kit's models (cornerMOSlv.lib, sections mos_tt and mos_ss). Corners run in parallel as separate
+processes, and each ngspice run is single-threaded in its own folder. A failed ngspice run, a missing
+crossing or an output that has not settled stops the command, and nothing is written for that cell.
+
+| Item | Setting |
+|---|---|
+| Corners | typ_1p20V_25C (tt, 1.20 V, 25 C) and slow_1p08V_125C (ss, 1.08 V, 125 C) |
+| Units | ns, pF, V, uA, kohm and pW, as in the kit's Liberty |
+| Thresholds | delay at 50%, slew from 20% to 80%, slew_derate_from_library 1 |
+| Grid | the kit's 7 input slews (0.0186 to 2.5074 ns) by 7 loads (0.001 to 0.3 pF) |
+| Driver | a straight ramp, whose 20 to 80% time is the table's input slew |
+| Side inputs | each table holds the slowest side state that its `when` allows at every entry |
+| Pin capacitance | charge over swing at the smallest load and the second slew, the larger of the side states |
+| Internal power | supply energy per output edge, less leakage and less the load's CV2 where the supply charged the load |
+| Leakage | every input state, from every source at VDD |
+| Simulator | gear integration with trtol 0.2, steps of at most 50 ps, 15 ns for each edge to settle |
+
+Every cell and corner is one deck. It holds one instance for each arc, sensitising side state and load,
+each with its own supply and input source, and ngspice repeats the transient for each input slew. An arc
+whose sense changes with the side state (the select of sp_tgmux2_1, either input of sp_xnx2_1) is split by
+`when`.
+
+A transmission-gate data input passes its load to X, so the capacitance of A0 and A1 of sp_tgmux2_1 holds
+the smallest load of the grid (0.001 pF), and the Liberty says so in a comment on the pin.
+
+The Verilog models take their specify delays from the typical Liberty, at the entry of the second input
+slew (0.0966 ns) and the second load (0.0234 pF). `sprig cell` reads them from the cell's freshly
+characterised Liberty where there is one, and otherwise from the committed library, and the model's header
+names the file.
 
 ## Sign-off
 
@@ -66,17 +110,19 @@ The budget of `.ci/run` is therefore 100 core-minutes, split as follows.
 | Both `signoff run` configurations | 20 |
 | Margin for steps that run on one core | 7 |
 
-`.ci/run` prints its wall time and core-minutes at the end. Today it builds two cells and runs one
-configuration, far inside the budget.
+`.ci/run` prints its wall time and core-minutes at the end. Today it builds and characterises two cells and
+runs one configuration. Characterisation takes 1.3 core-minutes for sp_tgmux2_1 and 3.9 for sp_xnx2_1 at two
+corners, within the 6 that a combinational cell may take.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| sprig/ | the Python package: command line, template reader, drawing kit, PCells, view writers, checks |
+| sprig/ | the Python package: command line, template reader, drawing kit, PCells, view writers, characteriser, kit comparison |
 | tech/template.toml | row template numbers and corners |
 | cells/ | schematics (NAME.spice) and datasheets (NAME.md) |
 | benches/ | ngspice decks that `signoff` runs at both corners on the extracted netlists |
+| lib/, lef/, verilog/ | committed library views, written by `sprig views` and copied by `make commit-views` |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | pytest tests, tests/cases (own inputs), tests/fixtures (taken from elsewhere) |
 | doc/ | design review table |
