@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 SPRIG := $(PYTHON) -m sprig.cli
 STEP := scripts/step
 CONFIGS := signoff/central.toml
-CELLS := sp_tgmux2_1 sp_xnx2_1
+CELLS := sp_tgmux2_1 sp_xnx2_1 sp_dca_1
 CORNERS := typ,slow
 
 .PHONY: all cells extract char views commit-views check test signoff pending clean

@@ -169,4 +169,147 @@ MACRO sp_xnx2_1
   END
 END sp_xnx2_1
 
+MACRO sp_dca_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN sp_dca_1 0 0 ;
+  SIZE 8.16 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5168 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.735 1.535 3.95 2.245 ;
+        RECT 3.79 0.91 3.95 1.535 ;
+        RECT 3.79 2.245 3.95 2.91 ;
+    END
+  END A
+  PIN X
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.7072 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.335 1.535 1.545 2.245 ;
+    END
+  END X
+  PIN XN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.7072 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.615 1.535 6.825 2.245 ;
+    END
+  END XN
+  PIN CI1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1768 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.5168 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.57 0.44 2.93 0.6 ;
+        RECT 2.77 0.6 2.93 1.535 ;
+        RECT 2.77 1.535 2.985 2.245 ;
+        RECT 2.77 2.245 2.93 2.91 ;
+    END
+  END CI1
+  PIN CI2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1768 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.5168 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.695 1.535 4.97 2.245 ;
+        RECT 4.81 0.44 7.485 0.6 ;
+        RECT 4.81 0.6 4.97 1.535 ;
+        RECT 4.81 2.245 4.97 2.91 ;
+    END
+  END CI2
+  PIN S1
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5168 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.26 0.91 2.42 1.535 ;
+        RECT 2.26 1.535 2.505 2.245 ;
+        RECT 2.26 2.245 2.42 2.91 ;
+    END
+  END S1
+  PIN CO1
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5168 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.255 1.535 3.465 2.245 ;
+        RECT 3.28 0.91 3.44 1.535 ;
+        RECT 3.28 2.245 3.44 2.91 ;
+    END
+  END CO1
+  PIN S2
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5168 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.175 1.535 5.48 2.245 ;
+        RECT 5.32 0.91 5.48 1.535 ;
+        RECT 5.32 2.245 5.48 2.91 ;
+    END
+  END S2
+  PIN CO2
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5168 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.215 1.535 4.46 2.245 ;
+        RECT 4.3 0.91 4.46 1.535 ;
+        RECT 4.3 2.245 4.46 2.91 ;
+    END
+  END CO2
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 8.16 4 ;
+        RECT 0.23 2.31 0.39 3.56 ;
+        RECT 7.665 2.31 7.825 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 8.16 0.22 ;
+        RECT 0.23 0.22 0.39 1.17 ;
+        RECT 7.665 0.22 7.825 1.17 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.875 0.78 1.91 0.94 ;
+      RECT 0.875 0.94 1.035 2.91 ;
+      RECT 1.75 0.94 1.91 2.91 ;
+      RECT 5.83 0.78 7.18 0.94 ;
+      RECT 5.83 0.94 5.99 2.91 ;
+      RECT 7.02 0.94 7.18 2.91 ;
+  END
+END sp_dca_1
+
 END LIBRARY

@@ -96,8 +96,9 @@ def characterise_one(name, corner, out):
     declaration = pcells.CELLS[name]
     start = time.monotonic()
     netlist = Path(out) / "extracted" / f"{name}.spice"
-    result = char_run.characterise(name, declaration.PINS, declaration.FUNCTIONS, netlist, corner,
-                                   numbers["char"], draw.kit_root(), Path(out) / "char" / name / corner["name"])
+    result = char_run.characterise(name, declaration.PINS, declaration.FUNCTIONS, netlist, corner, numbers["char"],
+                                   draw.kit_root(), Path(out) / "char" / name / corner["name"],
+                                   declaration.PAIRS, declaration.SHARED)
     path = library.write_cell_liberty(result, numbers, out)
     return name, corner["name"], path, time.monotonic() - start, time.process_time()
 
@@ -143,10 +144,14 @@ def command_compare(args):
     sprig_side = compare.Side(args.name, [p for p, k in declaration.PINS.items() if k == "INPUT"],
                               [p for p, k in declaration.PINS.items() if k == "OUTPUT"],
                               declaration.FUNCTIONS, library.area(args.name, numbers))
+    sprig_side.pairs = declaration.PAIRS
     kit_side = compare.Side(args.kit_cell, kit_cell["inputs"], list(kit_cell["functions"]), kit_cell["functions"],
                             kit_cell["area"])
     out = Path(args.out)
-    netlists = {cell: out / "extracted" / f"{cell}.spice" for cell in (args.name, args.kit_cell, compare.DRIVER)}
+    parts = kit_cell.get("parts", []) + [compare.DRIVER]
+    netlists = {cell: out / "extracted" / f"{cell}.spice" for cell in [args.name, args.kit_cell] + parts}
+    if "netlist" in kit_cell:
+        netlists[args.kit_cell] = ROOT / kit_cell["netlist"]
     for corner in corners(args.corner, numbers):
         with Step(f"{args.name} against {args.kit_cell} at {corner['name']}"):
             folder = out / "compare" / f"{args.name}_{corner['name']}"

@@ -1,6 +1,6 @@
 """SPRIG cells against their nearest kit cells, after extraction"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +15,12 @@ from sprig.logic import states
 KIT_CELLS = {
     "sg13g2_mux2_1": {"functions": {"X": "(!S & A0) | (S & A1)"}, "inputs": ["A0", "A1", "S"], "area": 18.144},
     "sg13g2_xor2_1": {"functions": {"X": "A ^ B"}, "inputs": ["A", "B"], "area": 14.5152},
+    # the kit's way to build sp_dca_1: four sg13g2_mux2_1 selected by X and two sg13g2_inv_1
+    "sg13g2_dca_equivalent": {
+        "functions": {"S1": "(!X & CI1) | (X & !CI1)", "CO1": "(!X & A) | (X & CI1)",
+                      "S2": "(!X & CI2) | (X & !CI2)", "CO2": "(!X & A) | (X & CI2)"},
+        "inputs": ["A", "X", "CI1", "CI2"], "area": 4 * 18.144 + 2 * 5.4432,
+        "netlist": "cells/reference/sg13g2_dca_equivalent.spice", "parts": ["sg13g2_mux2_1", "sg13g2_inv_1"]},
 }
 DRIVER = "sg13g2_buf_1"
 RAMP_SLEW_NS = 0.05
@@ -34,13 +40,31 @@ class Side:
     outputs: list
     functions: dict
     area: float
+    # inputs that always move against another, such as XN against X
+    pairs: dict = field(default_factory=dict)
+    # further netlists that the cell is built from
+    parts: list = field(default_factory=list)
+
+
+def ramp(source, node, falling=False):
+    """A source that rises (or falls) at 0.1 ns and goes back half a period later"""
+    low, high = ("{vdd}", "0") if falling else ("0", "{vdd}")
+    return (f"{source} {node} 0 pwl(0 {low} 0.1n {low} {{0.1n+ramp}} {high} {{0.1n+half}} {high} "
+            f"{{0.1n+half+ramp}} {low})")
 
 
 def instance_lines(name, side, ports, related, state, load_pf, driven):
     """One cell with its own supply, its related input from a kit buffer or an ideal ramp"""
+    paired = side.pairs.get(related)
+    full = arcs_module.legal({pin: state.get(pin, 0) for pin in side.inputs if pin != related}, side.pairs)
     nets = {"VSS": "0", "VDD": f"d_{name}"}
     for pin in side.inputs:
-        nets[pin] = f"p_{name}" if pin == related else ("hi" if state[pin] else "0")
+        if pin == related:
+            nets[pin] = f"p_{name}"
+        elif pin == paired:
+            nets[pin] = f"n_{name}"
+        else:
+            nets[pin] = "hi" if full[pin] else "0"
     for pin in side.outputs:
         nets[pin] = f"o_{name}_{pin}"
     lines = [f"vd_{name} d_{name} 0 {{vdd}}", f"x{name} " + " ".join(nets[p] for p in ports) + f" {side.cell}"]
@@ -50,18 +74,24 @@ def instance_lines(name, side, ports, related, state, load_pf, driven):
         # the driver has a supply of its own and feeds the pin through a 0 V source that counts its charge
         lines += [f"vb_{name} b_{name} 0 {{vdd}}",
                   f"xb_{name} q_{name} r_{name} b_{name} 0 {DRIVER}",
-                  f"vr_{name} r_{name} 0 pwl(0 0 0.1n 0 {{0.1n+ramp}} {{vdd}} {{0.1n+half}} {{vdd}} "
-                  f"{{0.1n+half+ramp}} 0)",
+                  ramp(f"vr_{name}", f"r_{name}"),
                   f"vp_{name} q_{name} p_{name} 0"]
+        if paired:
+            lines += [f"xbn_{name} n_{name} rn_{name} b_{name} 0 {DRIVER}", ramp(f"vrn_{name}", f"rn_{name}", True)]
     else:
-        lines.append(f"vp_{name} p_{name} 0 pwl(0 0 0.1n 0 {{0.1n+ramp}} {{vdd}} {{0.1n+half}} {{vdd}} "
-                     f"{{0.1n+half+ramp}} 0)")
+        lines.append(ramp(f"vp_{name}", f"p_{name}"))
+        if paired:
+            lines.append(ramp(f"vn_{name}", f"n_{name}", True))
     return lines
+
+
+def legal_states(side):
+    return [arcs_module.legal(state, side.pairs) for state in states(arcs_module.independent(side.inputs, side.pairs))]
 
 
 def plan(side, ports):
     """Instances of one cell: each arc and side state driven by the buffer, and again at a small load"""
-    found = arcs_module.find(side.inputs, side.functions)
+    found = [arc for arc in arcs_module.find(side.inputs, side.functions, side.pairs) if arc.mirror_of is None]
     timed, probed = [], []
     for index, arc in enumerate(found):
         for number, state in enumerate(arc.sides):
@@ -91,7 +121,7 @@ def deck(sprig, kit, corner, kit_root, netlists):
         for name, arc, state in probed:
             lines += instance_lines(name, side, ports, arc.related, state, SMALL_LOAD_PF, False)
             vectors += [f"i(vp_{name})"]
-        for number, state in enumerate(states(side.inputs)):
+        for number, state in enumerate(legal_states(side)):
             name = f"{side.cell[:2]}q{number}"
             nets = {"VSS": "0", "VDD": f"d_{name}"}
             nets.update({pin: f"h_{name}" if state[pin] else "0" for pin in side.inputs})
@@ -148,7 +178,7 @@ def compare(sprig, kit, corner, kit_root, netlists, folder):
     offset = 0
     for side in (sprig, kit):
         ports = deck_module.ports(netlists[side.cell], side.cell)
-        count = 2 ** len(side.inputs) * 2
+        count = 2 * len(legal_states(side))
         result[side.cell] = figures(side, ports, data, corner["vdd"], currents[offset:offset + count])
         offset += count
     return result

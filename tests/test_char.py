@@ -9,7 +9,6 @@ import pytest
 from sprig import ROOT, draw
 from sprig.char import liberty, run, waves
 from sprig.char.arcs import Arc
-from sprig.char.deck import Instance
 
 CASES = ROOT / "tests" / "cases"
 VDD = 1.2
@@ -115,32 +114,28 @@ def test_non_converged_ngspice_run_fails(tmp_path):
         run.run_ngspice(tmp_path, deck, draw.kit_root())
 
 
-def measured_instance(response_delay):
-    """An instance whose output follows a 100 ps input ramp after response_delay"""
+def measured_instance(response_delay, name="c0l0"):
+    """An instance whose output X follows a 100 ps input ramp after response_delay"""
     time = np.linspace(0, 30e-9, 30001)
     start_rise, start_fall = 0.05e-9, 10.05e-9 + 0.1e-9 / 0.6
     stimulus = np.interp(time, [0, start_rise, start_rise + 0.1e-9 / 0.6, start_fall, start_fall + 0.1e-9 / 0.6],
                          [0, 0, VDD, VDD, 0])
     response = np.interp(time - response_delay, time, stimulus)
-    data = {"time": time, "stimulus": stimulus, "v(o_a0s0l0_x)": response,
-            "i(vd_a0s0l0)": np.zeros_like(time), "i(vi_a0s0l0)": np.zeros_like(time)}
-    return data
+    return {"time": time, "stimulus": stimulus, f"v(o_{name}_x)": response,
+            f"i(vd_{name})": np.zeros_like(time), f"i(vi_{name})": np.zeros_like(time)}
 
 
 def test_instance_delay_for_both_edges():
-    arc = Arc("A", "X", "positive_unate", None, [{}])
-    instance = Instance("a0s0l0", 0, {}, 0)
-    figures = run.measure_instance(measured_instance(40e-12), instance, arc, VDD, 0.001, 0.1, 10.0)
-    assert figures["rise"]["delay"] == pytest.approx(40e-12, abs=0.5e-12)
-    assert figures["fall"]["delay"] == pytest.approx(40e-12, abs=0.5e-12)
-    assert figures["rise"]["input_rising"] and not figures["fall"]["input_rising"]
+    figures, charges = run.measure_edges(measured_instance(40e-12), "c0l0", {"X": (True, True)}, VDD, 0.001,
+                                         0.1, 10.0)
+    assert figures["X"]["rise"]["delay"] == pytest.approx(40e-12, abs=0.5e-12)
+    assert figures["X"]["fall"]["delay"] == pytest.approx(40e-12, abs=0.5e-12)
+    assert set(charges) == {True, False}
 
 
 def test_instance_with_the_wrong_sense_fails():
-    arc = Arc("A", "X", "negative_unate", None, [{}])
-    instance = Instance("a0s0l0", 0, {}, 0)
     with pytest.raises(waves.WaveError):
-        run.measure_instance(measured_instance(40e-12), instance, arc, VDD, 0.001, 0.1, 10.0)
+        run.measure_edges(measured_instance(40e-12), "c0l0", {"X": (False, True)}, VDD, 0.001, 0.1, 10.0)
 
 
 def charge_pulse(time, charge):
@@ -153,11 +148,19 @@ def test_load_energy_is_taken_off_only_where_the_supply_charged_it(supplied, exp
     # 10 fF charged to 1.2 V takes 12 fC, and the supply then spends CV2 = 14.4 fJ on it
     load_pf, charge = 0.01, 0.01e-12 * VDD
     data = measured_instance(40e-12)
-    data["i(vd_a0s0l0)"] = charge_pulse(data["time"], charge) - 1e-9
-    arc = Arc("A", "X", "positive_unate", None, [{}])
-    figures = run.measure_instance(data, Instance("a0s0l0", 0, {}, 0), arc, VDD, load_pf, 0.1, 10.0,
-                                   leakage_watts=1e-9 * VDD, supplied=supplied)
-    assert figures["rise"]["energy"] == pytest.approx(expected, abs=0.1e-15)
+    data["i(vd_c0l0)"] = charge_pulse(data["time"], charge) - 1e-9
+    figures, _ = run.measure_edges(data, "c0l0", {"X": (True, supplied)}, VDD, load_pf, 0.1, 10.0,
+                                   leakage_watts=1e-9 * VDD)
+    assert figures["X"]["rise"]["energy"] == pytest.approx(expected, abs=0.1e-15)
+
+
+def test_edge_energy_is_shared_by_the_outputs_it_moves():
+    data = measured_instance(40e-12)
+    data["v(o_c0l0_y)"] = data["v(o_c0l0_x)"]
+    data["i(vd_c0l0)"] = charge_pulse(data["time"], 2 * 0.01e-12 * VDD)
+    figures, _ = run.measure_edges(data, "c0l0", {"X": (True, True), "Y": (True, True)}, VDD, 0.01, 0.1, 10.0)
+    assert figures["X"]["rise"]["energy"] == pytest.approx(0.0, abs=0.1e-15)
+    assert figures["Y"]["rise"]["energy"] == pytest.approx(0.0, abs=0.1e-15)
 
 
 RESULT = json.loads((CASES / "char_result_mux.json").read_text())

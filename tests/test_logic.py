@@ -55,3 +55,31 @@ def test_function_of_an_unknown_pin_fails():
 def test_quiet_sides_of_the_mux_select():
     quiet = arcs.quiet_sides(["A0", "A1", "S"], {"X": "(!S & A0) | (S & A1)"}, "S")
     assert quiet == [{"A0": 0, "A1": 0}, {"A0": 1, "A1": 1}]
+
+
+DCA = {"S1": "(XN & CI1) | (X & !CI1)", "CO1": "(XN & A) | (X & CI1)"}
+
+
+def test_paired_input_moves_with_its_leader():
+    found = arcs.find(["A", "X", "XN", "CI1"], DCA, {"X": "XN"})
+    leaders = [arc for arc in found if arc.related == "X"]
+    mirrors = [arc for arc in found if arc.related == "XN"]
+    assert len(leaders) == len(mirrors) == 4
+    for mirror in mirrors:
+        leader = found[mirror.mirror_of]
+        assert leader.related == "X" and leader.output == mirror.output and leader.when == mirror.when
+        assert {leader.sense, mirror.sense} == {"positive_unate", "negative_unate"}
+    assert {(arc.sense, arc.when) for arc in leaders if arc.output == "CO1"} == {
+        ("positive_unate", "!A&CI1"), ("negative_unate", "A&!CI1")}
+
+
+def test_side_states_of_a_pass_input_cover_only_its_output():
+    found = arcs.find(["A", "X", "XN", "CI1"], DCA, {"X": "XN"})
+    carry = [arc for arc in found if arc.related == "A"]
+    assert len(carry) == 1 and carry[0].output == "CO1"
+    assert carry[0].sides == [{"X": 0, "CI1": 0}, {"X": 0, "CI1": 1}]
+
+
+def test_pair_of_an_unknown_input_fails():
+    with pytest.raises(LogicError, match="not both inputs"):
+        arcs.find(["A", "X"], {"S": "A & X"}, {"X": "XN"})

@@ -4,6 +4,7 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
+from sprig.char import arcs as arcs_module
 from sprig.logic import Expression, states
 
 MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
@@ -27,9 +28,14 @@ class DeckError(Exception):
 @dataclass
 class Instance:
     name: str
-    arc: int
+    related: str
+    # every other free input, and the paired input against its leader
     side: dict
     load: int
+    # (arc index, side index) of each arc measured here
+    members: list
+    outputs: list
+    paired: str | None = None
 
 
 def ports(netlist, cell):
@@ -60,7 +66,9 @@ def timing(slew_ns, settle_ns):
 
 
 class Deck:
-    def __init__(self, cell, pins, functions, netlist, arcs, corner, grid, kit_root):
+    """shared: the outputs do not load each other, so one instance times every output at one load"""
+
+    def __init__(self, cell, pins, functions, netlist, arcs, corner, grid, kit_root, pairs=None, shared=False):
         self.cell = cell
         self.netlist = Path(netlist)
         self.ports = ports(netlist, cell)
@@ -70,20 +78,35 @@ class Deck:
             if pin not in self.ports:
                 raise DeckError(f"{netlist}: {cell} has no port {pin}")
         self.arcs = arcs
+        self.pairs = pairs or {}
+        self.free = arcs_module.independent(self.inputs, self.pairs)
         self.corner = corner
         self.grid = grid
         self.kit_root = Path(kit_root)
         if corner["process"] not in SECTIONS:
             raise DeckError(f"corner {corner['name']}: no model section for process {corner['process']!r}")
 
-        # one instance for each arc, sensitising side state and load
+        # side states to simulate for each related input, each with the arcs that it times
+        configs = []
+        for related in self.free:
+            needs = [(index, number, side) for index, arc in enumerate(arcs) if arc.related == related
+                     and arc.mirror_of is None for number, side in enumerate(arc.sides)]
+            others = [pin for pin in self.free if pin != related]
+            if shared:
+                configs += self._cover(related, others, needs)
+            else:
+                for index, number, side in needs:
+                    configs.append((related, {pin: side.get(pin, 0) for pin in others}, [(index, number)]))
+
+        # one instance for each configuration and load
         self.instances = []
-        for index, arc in enumerate(arcs):
-            for side_index, side in enumerate(arc.sides):
-                for load in range(len(grid["loads_pf"])):
-                    name = f"a{index}s{side_index}l{load}"
-                    self.instances.append(Instance(name, index, side, load))
-        self.leakage_states = list(states(self.inputs))
+        for count, (related, side, members) in enumerate(configs):
+            outputs = sorted({arcs[index].output for index, _ in members}, key=self.outputs.index)
+            for load in range(len(grid["loads_pf"])):
+                self.instances.append(Instance(f"c{count}l{load}", related, side, load, members, outputs,
+                                               self.pairs.get(related)))
+        self.shared = shared
+        self.leakage_states = [arcs_module.legal(state, self.pairs) for state in states(self.free)]
 
         # one probe for each state and high output, to tell whether the supply or an input holds it up
         self.probes = []
@@ -92,17 +115,34 @@ class Deck:
                 if Expression(functions[output]).value(state):
                     self.probes.append((index, state, output))
 
+    @staticmethod
+    def _cover(related, others, needs):
+        """Few full side states that hold every needed side state, each timing all arcs it holds"""
+        configs = []
+        left = list(needs)
+        while left:
+            best = None
+            for state in states(others):
+                held = [(i, n) for i, n, side in left if all(state[p] == v for p, v in side.items())]
+                if best is None or len(held) > len(best[1]):
+                    best = (state, held)
+            configs.append((related, best[0], best[1]))
+            left = [(i, n, side) for i, n, side in left if (i, n) not in best[1]]
+        return configs
+
     def _call(self, name, nets):
         return f"x{name} " + " ".join(nets[port] for port in self.ports) + f" {self.cell}"
 
     def _instance(self, instance):
-        arc = self.arcs[instance.arc]
         nets = {"VSS": "0", "VDD": f"d_{instance.name}"}
+        full = arcs_module.legal(instance.side, self.pairs)
         for pin in self.inputs:
-            if pin == arc.related:
+            if pin == instance.related:
                 nets[pin] = f"i_{instance.name}"
+            elif pin == instance.paired:
+                nets[pin] = f"j_{instance.name}"
             else:
-                nets[pin] = "hi" if instance.side[pin] else "0"
+                nets[pin] = "hi" if full[pin] else "0"
         for pin in self.outputs:
             nets[pin] = f"o_{instance.name}_{pin}"
         lines = [
@@ -111,9 +151,12 @@ class Deck:
             f"{{fall}} {{vdd}} {{fall+ramp}} 0)",
             self._call(instance.name, nets),
         ]
+        if instance.paired:
+            lines.append(f"vj_{instance.name} j_{instance.name} 0 pwl(0 {{vdd}} {{rise}} {{vdd}} {{rise+ramp}} 0 "
+                         f"{{fall}} 0 {{fall+ramp}} {{vdd}})")
         small = self.grid["loads_pf"][0]
         for pin in self.outputs:
-            load = self.grid["loads_pf"][instance.load] if pin == arc.output else small
+            load = self.grid["loads_pf"][instance.load] if pin in instance.outputs else small
             lines.append(f"c_{instance.name}_{pin} o_{instance.name}_{pin} 0 {load}p")
         return lines
 
@@ -150,8 +193,10 @@ class Deck:
         """Vectors written for each slew, after the time column"""
         vectors = [f"v(i_{self.instances[0].name})"]
         for instance in self.instances:
-            output = self.arcs[instance.arc].output
-            vectors += [f"v(o_{instance.name}_{output})", f"i(vd_{instance.name})", f"i(vi_{instance.name})"]
+            vectors += [f"v(o_{instance.name}_{output})" for output in instance.outputs]
+            vectors += [f"i(vd_{instance.name})", f"i(vi_{instance.name})"]
+            if instance.paired:
+                vectors.append(f"i(vj_{instance.name})")
         return vectors
 
     def text(self):

@@ -138,6 +138,9 @@ def cell_group(result, area, pins, functions, notes=None):
                 lines += table(key, "delay_7x7", arc[key], slews, loads, 8)
             lines.append("      }")
         for arc in arcs:
+            # a paired input moves with its leader, whose arcs carry the energy of both
+            if not arc.get("power", True):
+                continue
             lines += ["      internal_power () {", f'        related_pin : "{arc["related"]}";']
             if arc["when"]:
                 lines.append(f'        when : "{arc["when"]}";')

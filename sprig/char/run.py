@@ -58,36 +58,38 @@ def read_leakage(path, count):
     return values
 
 
-def measure_instance(data, instance, arc, vdd, load_pf, slew_ns, settle_ns, leakage_watts=0.0, supplied=True):
-    """Delays, slews, energies and input charges of one instance for both input edges
+def measure_edges(data, name, outputs, vdd, load_pf, slew_ns, settle_ns, leakage_watts=0.0, paired=False):
+    """Delays, slews and energies of each output of one instance for both input edges, and the input charges
 
-    supplied tells whether the supply, rather than an input, charges the load on a rising output.
+    outputs maps each timed output to (positive, supplied): its sense, and whether the supply rather than an
+    input charges its load when it rises. The energy of an edge is shared among the outputs that it moves.
     """
     rise, fall, stop, _ = deck_module.timing(slew_ns, settle_ns)
     rise, fall, stop = rise * 1e-9, fall * 1e-9, stop * 1e-9
     time = data["time"]
     stimulus = data["stimulus"]
-    response = data[f"v(o_{instance.name}_{arc.output})".lower()]
-    supply = data[f"i(vd_{instance.name})".lower()]
-    source = data[f"i(vi_{instance.name})".lower()]
-    positive = arc.sense == "positive_unate"
+    supply = data[f"i(vd_{name})".lower()]
+    source = data[f"i(vi_{name})".lower()]
     load = load_pf * 1e-12
-    result = {}
+    result = {output: {} for output in outputs}
+    charges = {}
     for rising_in, start, end in ((True, rise, fall), (False, fall, stop)):
-        rising_out = rising_in == positive
-        waves.settled(time, response, vdd if rising_out else 0.0, vdd, end)
-        delay, slew = waves.edge(time, stimulus, response, vdd, rising_in, rising_out, start, end)
-
-        # energy from the supply, less leakage, less the load's CV2 where the supply charged it
-        drawn = -waves.integral(time, supply, start, end)
-        charge_in = -waves.integral(time, source, start, end)
-        energy = vdd * drawn - leakage_watts * (end - start)
-        if rising_out and supplied:
-            energy -= load * vdd * vdd
-        key = "rise" if rising_out else "fall"
-        result[key] = {"delay": delay, "slew": slew, "energy": energy,
-                       "charge_in": charge_in, "input_rising": rising_in}
-    return result
+        # energy from the supply, less leakage, less the CV2 of each load that the supply charged
+        energy = vdd * -waves.integral(time, supply, start, end) - leakage_watts * (end - start)
+        for output, (positive, supplied) in outputs.items():
+            rising_out = rising_in == positive
+            response = data[f"v(o_{name}_{output})".lower()]
+            waves.settled(time, response, vdd if rising_out else 0.0, vdd, end)
+            delay, slew = waves.edge(time, stimulus, response, vdd, rising_in, rising_out, start, end)
+            if rising_out and supplied:
+                energy -= load * vdd * vdd
+            result[output]["rise" if rising_out else "fall"] = {"delay": delay, "slew": slew}
+        for output, (positive, _) in outputs.items():
+            result[output]["rise" if rising_in == positive else "fall"]["energy"] = energy / len(outputs)
+        charges[rising_in] = -waves.integral(time, source, start, end)
+        if paired:
+            charges[("paired", rising_in)] = -waves.integral(time, data[f"i(vj_{name})".lower()], start, end)
+    return result, charges
 
 
 def slowest(candidates):
@@ -101,16 +103,16 @@ def slowest(candidates):
     return worst
 
 
-def characterise(cell, pins, functions, netlist, corner, grid, kit_root, folder):
+def characterise(cell, pins, functions, netlist, corner, grid, kit_root, folder, pairs=None, shared=False):
     """Every table, capacitance and leakage of a combinational cell, as a dict in Liberty units"""
     inputs = [pin for pin, kind in pins.items() if kind == "INPUT"]
-    found = arcs_module.find(inputs, functions)
-    deck = deck_module.Deck(cell, pins, functions, netlist, found, corner, grid, kit_root)
+    found = arcs_module.find(inputs, functions, pairs)
+    deck = deck_module.Deck(cell, pins, functions, netlist, found, corner, grid, kit_root, pairs, shared)
     folder = Path(folder)
     run_ngspice(folder, deck.text(), kit_root)
     vdd = float(corner["vdd"])
 
-    # leakage in every input state
+    # leakage in every legal input state
     count = 2 * len(deck.leakage_states)
     currents = read_leakage(folder / "leakage.txt", count + len(deck.probes))
     leakage = [(state, -(currents[2 * index] + currents[2 * index + 1]) * vdd)
@@ -124,51 +126,62 @@ def characterise(cell, pins, functions, netlist, corner, grid, kit_root, folder)
 
     # edges of every instance at every slew
     slews, loads = grid["slews_ns"], grid["loads_pf"]
-    measured = {}
+    measured, charges = {}, {}
     columns = deck.columns()
     for index, slew in enumerate(slews):
         data = waves.read(folder / f"slew{index}.txt", columns)
         data["stimulus"] = data[columns[0].lower()]
         for instance in deck.instances:
-            arc = found[instance.arc]
-            try:
+            outputs = {}
+            for arc_index, _ in instance.members:
+                arc = found[arc_index]
+                positive = arc.sense == "positive_unate"
                 # the rising output's final state: the related input high for a positive arc
-                final = {**instance.side, arc.related: int(arc.sense == "positive_unate")}
-                supplied = held[(tuple(sorted(final.items())), arc.output)]
-                measured[(instance.name, index)] = measure_instance(
-                    data, instance, arc, vdd, loads[instance.load], slew, grid["settle_ns"], mean_leakage, supplied)
+                final = arcs_module.legal({**instance.side, arc.related: int(positive)}, deck.pairs)
+                outputs[arc.output] = (positive, held[(tuple(sorted(final.items())), arc.output)])
+            try:
+                result, charge = measure_edges(data, instance.name, outputs, vdd, loads[instance.load], slew,
+                                               grid["settle_ns"], mean_leakage, bool(instance.paired))
             except waves.WaveError as error:
-                raise CharError(f"{cell} at {corner['name']}, {arc.related} to {arc.output} "
-                                f"with {arc.sides and instance.side}, slew {slew} ns, load {loads[instance.load]} pF: "
-                                f"{error}") from None
+                raise CharError(f"{cell} at {corner['name']}, {instance.related} moving with {instance.side}, "
+                                f"slew {slew} ns, load {loads[instance.load]} pF: {error}") from None
+            for arc_index, side_index in instance.members:
+                measured[(arc_index, side_index, instance.load, index)] = result[found[arc_index].output]
+            charges[(instance.name, index)] = charge
 
-    # tables of each arc at its slowest side state
+    # tables of each arc at its slowest side state; a paired input's arcs copy its leader's
     tables = []
     for arc_index, arc in enumerate(found):
+        source = arc.mirror_of if arc.mirror_of is not None else arc_index
         table = {key: np.zeros((len(slews), len(loads))) for key in
                  ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")}
         for i in range(len(slews)):
             for j in range(len(loads)):
                 for key in ("rise", "fall"):
-                    candidates = [measured[(f"a{arc_index}s{s}l{j}", i)][key] for s in range(len(arc.sides))]
+                    candidates = [measured[(source, s, j, i)][key] for s in range(len(arc.sides))]
                     worst = slowest(candidates)
                     table[f"cell_{key}"][i, j] = worst["delay"] * 1e9
                     table[f"{key}_transition"][i, j] = worst["slew"] * 1e9
                     table[f"{key}_power"][i, j] = worst["energy"] * 1e12
         tables.append({"related": arc.related, "output": arc.output, "sense": arc.sense, "when": arc.when,
+                       "power": arc.mirror_of is None,
                        **{key: value.round(6).tolist() for key, value in table.items()}})
 
     # input capacitance from the charge at the smallest load and the second slew
     capacitance = {}
     for pin in inputs:
         rises, falls = [], []
-        for arc_index, arc in enumerate(found):
-            if arc.related != pin:
+        for instance in deck.instances:
+            if instance.load:
                 continue
-            for s in range(len(arc.sides)):
-                figures = measured[(f"a{arc_index}s{s}l0", 1)]
-                for edge in figures.values():
-                    (rises if edge["input_rising"] else falls).append(abs(edge["charge_in"]) / vdd * 1e12)
+            charge = charges[(instance.name, 1)]
+            if instance.related == pin:
+                rises.append(charge[True] / vdd * 1e12)
+                falls.append(-charge[False] / vdd * 1e12)
+            elif instance.paired == pin:
+                # the paired input rises while the related one falls
+                rises.append(charge[("paired", False)] / vdd * 1e12)
+                falls.append(-charge[("paired", True)] / vdd * 1e12)
         if not rises or not falls:
             raise CharError(f"{cell}: input {pin} moves no output, so its capacitance was not measured")
         capacitance[pin] = {"rise": round(max(rises), 6), "fall": round(max(falls), 6)}

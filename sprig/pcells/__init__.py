@@ -2,10 +2,11 @@
 
 import klayout.db as db
 
+from sprig.pcells.dca import Dca
 from sprig.pcells.tgmux2 import TgMux2
 from sprig.pcells.xnx2 import Xnx2
 
-CELLS = {cell.NAME: cell for cell in (TgMux2, Xnx2)}
+CELLS = {cell.NAME: cell for cell in (TgMux2, Xnx2, Dca)}
 
 LIBRARY = "SPRIG"
 

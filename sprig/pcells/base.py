@@ -13,6 +13,8 @@ class SprigCell(db.PCellDeclarationHelper):
     PINS = {}
     FUNCTIONS = {}
     NOTES = {}
+    PAIRS = {}
+    SHARED = False
     SIZES = {}
 
     def __init__(self):

@@ -15,9 +15,10 @@ beside it gives the topology, the sizes and the reasons for them.
 |---|---|---|---|---|
 | sp_tgmux2_1 | X = S ? A1 : A0, transmission gates, select inverter inside | A0 A1 S X | 6 | [cells/sp_tgmux2_1.md](cells/sp_tgmux2_1.md) |
 | sp_xnx2_1 | X = A ^ B, XN = !(A ^ B) | A B X XN | 10 | [cells/sp_xnx2_1.md](cells/sp_xnx2_1.md) |
+| sp_dca_1 | two sum-carry pairs from X, XN and CI1 or CI2, X = !XN | A X XN CI1 CI2 S1 CO1 S2 CO2 | 17 | [cells/sp_dca_1.md](cells/sp_dca_1.md) |
 
-The other cells of the library (sp_dca_1, sp_dca0_1, sp_tgmux2_2, sp_cbuf_4 and the multi-bit flip-flops)
-are not drawn yet. `signoff/pending` lists them with every other open item.
+The other cells of the library (sp_dca0_1, sp_tgmux2_2, sp_cbuf_4 and the multi-bit flip-flops) are not
+drawn yet. `signoff/pending` lists them with every other open item.
 
 ## Use
 
@@ -110,9 +111,10 @@ The budget of `.ci/run` is therefore 100 core-minutes, split as follows.
 | Both `signoff run` configurations | 20 |
 | Margin for steps that run on one core | 7 |
 
-`.ci/run` prints its wall time and core-minutes at the end. Today it builds and characterises two cells and
-runs one configuration. Characterisation takes 1.3 core-minutes for sp_tgmux2_1 and 3.9 for sp_xnx2_1 at two
-corners, within the 6 that a combinational cell may take.
+`.ci/run` prints its wall time and core-minutes at the end. Today it builds and characterises three cells and
+runs one configuration. Characterisation at two corners takes 1.3 core-minutes for sp_tgmux2_1 and 3.9 for
+sp_xnx2_1, within the 6 that a combinational cell may take, and about 12 for sp_dca_1, which is over it and
+listed in `signoff/pending`.
 
 ## Repository
 
