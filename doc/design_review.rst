@@ -163,6 +163,37 @@ now gives.
        Each 4-bit flip-flop gets 10 core-minutes of characterisation at two corners.
      - The wall time and core-minutes that ``.ci/run`` prints at its end, and the pending row for the flip-flop characterisation budget until it is measured.
 
+Review of the sp_xnx2_1 change
+------------------------------
+
+A reviewer read the requirements, the plan, the change that makes X and XN of sp_xnx2_1 switch together, and
+the schematics of that time, and ran short schematic simulations with sg13g2_buf_1 drivers.
+
+.. list-table:: Findings of the review of the sp_xnx2_1 change
+   :header-rows: 1
+   :widths: 14 27 8 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13 Bench load lighter than the block's
+     - A pass-transistor core gave 41 ps of skew at the slow corner with 5 fF on each output, 51 ps with the gates of one sp_dca_1, 54 ps with sp_dca_1 connected as in the block and 59 ps with 1.5 fF of wire added.
+     - high
+     - The bench drives one extracted sp_dca_1 as in the block (A pin on A, CI1 low, CI2 high) with 1.5 fF of wire on X and XN.
+     - The bench xskew_sp_xnx2_1 and the row sp_xnx2_1_skew, open while the present cell gives 100 ps at typ and 163 ps at slow.
+   * - R14 First bit loads X and XN unequally
+     - Taking the first bit's sums straight from X and XN hangs a multiplexer output, its route and a flip-flop D pin on one of them: 89 ps of skew at the slow corner, 127 ps with 6 fF of route.
+     - high
+     - sp_dca0_1 gives S1 = X and S2 = XN itself, restored inside the cell.
+     - sp_dca0_1 and the skew bench of the adder core (not built yet, listed in ``signoff/pending``).
+   * - R15 A core fed from the pins defeats ramp characterisation
+     - At the slow corner A to X took 93 ps from an ideal ramp and 152 ps from sg13g2_buf_1, because the charge through pin A grew with the output load.
+     - medium
+     - The pins A and B of sp_xnx2_1 reach transistor gates only.
+     - The new schematic of sp_xnx2_1 and the cross-check of its skew against its arcs (not built yet). The present cell's pins reach gates only.
+
 Found in use
 ------------
 
