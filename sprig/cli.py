@@ -172,28 +172,28 @@ def cell_names(args):
     return names
 
 
+def add_cells(parser):
+    parser.add_argument("names", nargs="*", metavar="NAME")
+    parser.add_argument("--all", action="store_true", help="every cell of the library")
+    return parser
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sprig", description="SPRIG cells for IHP SG13G2")
     parser.add_argument("--kit", default=KIT, help=f"process kit (only {KIT})")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    cell = commands.add_parser("cell", help="build cells through their PCells: GDS, CDL, LEF and Verilog")
-    cell.add_argument("names", nargs="*", metavar="NAME")
-    cell.add_argument("--all", action="store_true", help="every cell of the library")
+    cell = add_cells(commands.add_parser("cell", help="build cells through their PCells: GDS, CDL, LEF and Verilog"))
     cell.add_argument("--out", default="build", help="output folder (default build)")
     cell.set_defaults(run=command_cell)
 
-    char = commands.add_parser("char", help="characterise cells on their extracted netlists and write Liberty")
-    char.add_argument("names", nargs="*", metavar="NAME")
-    char.add_argument("--all", action="store_true", help="every cell of the library")
+    char = add_cells(commands.add_parser("char", help="characterise cells on their extracted netlists and write Liberty"))
     char.add_argument("--corner", default="typ,slow", help="corners, comma-separated (default typ,slow)")
     char.add_argument("--out", default="build", help="build folder that holds extracted/ (default build)")
     char.add_argument("--jobs", type=int, default=0, help="processes at once (default: one a core)")
     char.set_defaults(run=command_char)
 
-    views = commands.add_parser("views", help="merged Liberty, LEF and Verilog of the characterised cells")
-    views.add_argument("names", nargs="*", metavar="NAME")
-    views.add_argument("--all", action="store_true", help="every cell of the library")
+    views = add_cells(commands.add_parser("views", help="merged Liberty, LEF and Verilog of the characterised cells"))
     views.add_argument("--out", default="build", help="build folder (default build)")
     views.set_defaults(run=command_views)
 

@@ -160,26 +160,22 @@ class Deck:
             lines.append(f"c_{instance.name}_{pin} o_{instance.name}_{pin} 0 {load}p")
         return lines
 
-    def _leakage(self, index, state):
+    def _static(self, name, state):
         # give the high inputs a source of their own, because an off gate leaks through them too
-        nets = {"VSS": "0", "VDD": f"d_q{index}"}
-        for pin in self.inputs:
-            nets[pin] = f"h_q{index}" if state[pin] else "0"
-        for pin in self.outputs:
-            nets[pin] = f"o_q{index}_{pin}"
-        return [f"vd_q{index} d_q{index} 0 {{vdd}}", f"vh_q{index} h_q{index} 0 {{vdd}}",
-                self._call(f"q{index}", nets)]
-
-    def _probe(self, index, state, output):
-        # pull a small current out of the high output, and see which source gives it
-        name = f"p{index}{output}"
         nets = {"VSS": "0", "VDD": f"d_{name}"}
         for pin in self.inputs:
             nets[pin] = f"h_{name}" if state[pin] else "0"
         for pin in self.outputs:
             nets[pin] = f"o_{name}_{pin}"
-        return [f"vd_{name} d_{name} 0 {{vdd}}", f"vh_{name} h_{name} 0 {{vdd}}",
-                self._call(name, nets), f"is_{name} o_{name}_{output} 0 {PROBE_UA}u"]
+        return [f"vd_{name} d_{name} 0 {{vdd}}", f"vh_{name} h_{name} 0 {{vdd}}", self._call(name, nets)]
+
+    def _leakage(self, index, state):
+        return self._static(f"q{index}", state)
+
+    def _probe(self, index, state, output):
+        # pull a small current out of the high output, and see which source gives it
+        name = f"p{index}{output}"
+        return self._static(name, state) + [f"is_{name} o_{name}_{output} 0 {PROBE_UA}u"]
 
     def leakage_columns(self):
         columns = []

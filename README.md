@@ -67,13 +67,20 @@ crossing or an output that has not settled stops the command, and nothing is wri
 | Side inputs | each table holds the slowest side state that its `when` allows at every entry |
 | Pin capacitance | charge over swing at the smallest load and the second slew, the larger of the side states |
 | Internal power | supply energy per output edge, less leakage and less the load's CV2 where the supply charged the load |
-| Leakage | every input state, from every source at VDD |
+| Leakage states | every legal input state, from every source at VDD |
 | Simulator | gear integration with trtol 0.2, steps of at most 50 ps, 15 ns for each edge to settle |
 
 Every cell and corner is one deck. It holds one instance for each arc, sensitising side state and load,
 each with its own supply and input source, and ngspice repeats the transient for each input slew. An arc
 whose sense changes with the side state (the select of sp_tgmux2_1, either input of sp_xnx2_1) is split by
-`when`.
+`when`. The supply counts as charging a rising output when a small current drawn from that output in its
+final state comes from VDD and not from an input.
+
+Two kinds of cell need more. Where two inputs are always each other's inverse (X and XN of sp_dca_1), the
+follower is driven with the inverse ramp of its leader, only legal input states are simulated, and the
+follower's arcs copy the leader's with the sense turned over. Where the outputs cannot load each other
+(sp_dca_1, whose outputs are pass-gate nodes), one instance times every output that an input edge moves,
+all at the same load, and the edge's energy is shared among them.
 
 A transmission-gate data input passes its load to X, so the capacitance of A0 and A1 of sp_tgmux2_1 holds
 the smallest load of the grid (0.001 pF), and the Liberty says so in a comment on the pin.
