@@ -7,8 +7,9 @@ STEP := scripts/step
 CONFIGS := signoff/central.toml
 CELLS := sp_tgmux2_1 sp_xnx2_1 sp_dca_1
 CORNERS := typ,slow
+OTHER_CORNERS := fast_1p32V_m40C,typ_1p50V_25C,slow_1p35V_125C,fast_1p65V_m40C
 
-.PHONY: all cells extract char views commit-views check test signoff pending clean
+.PHONY: all cells extract char views corners commit-views check test signoff pending clean
 
 all: views
 
@@ -35,6 +36,11 @@ char: extract
 # merged Liberty, LEF and Verilog with delays from the typical Liberty
 views: char
 	@$(STEP) views $(SPRIG) views $(CELLS) --out build
+
+# Liberty at the kit's other corners, outside CI
+corners: extract
+	@$(STEP) "char at the other corners" $(SPRIG) char --corner $(OTHER_CORNERS) $(CELLS) --out build
+	@$(STEP) "other corners' Liberty" $(SPRIG) views --corner $(OTHER_CORNERS) $(CELLS) --out build
 
 # copy the built library views over the committed ones
 commit-views:

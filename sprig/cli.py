@@ -79,13 +79,15 @@ def command_cell(args):
 
 
 def corners(text, numbers):
-    """Corners named in full or by their first word, such as typ or slow"""
+    """Corners named in full, or by their first word where that is unique, such as typ or slow"""
+    known = numbers["corner"] + numbers.get("extra_corner", [])
     chosen = []
     for word in text.split(","):
-        matches = [c for c in numbers["corner"] if word in (c["name"], c["name"].split("_")[0])]
+        matches = [c for c in known if word == c["name"]]
+        matches = matches or [c for c in numbers["corner"] if word == c["name"].split("_")[0]]
         if len(matches) != 1:
-            known = ", ".join(c["name"] for c in numbers["corner"])
-            raise template.TemplateError(f"corner {word!r} is not one of {known}")
+            names = ", ".join(c["name"] for c in known)
+            raise template.TemplateError(f"corner {word!r} is not one of {names}")
         chosen.append(matches[0])
     return chosen
 
@@ -121,6 +123,12 @@ def command_views(args):
     numbers = template.load()
     names = cell_names(args)
     out = Path(args.out)
+    if args.corner:
+        # the other corners get Liberty alone, since LEF and Verilog follow the typical corner
+        with Step("library Liberty"):
+            for corner in corners(args.corner, numbers):
+                print(f"    {library.write_liberty(names, corner, numbers, out)}")
+        return
     with Step("library views"):
         for corner in numbers["corner"]:
             print(f"    {library.write_liberty(names, corner, numbers, out)}")
@@ -195,6 +203,7 @@ def main(argv=None):
 
     views = add_cells(commands.add_parser("views", help="merged Liberty, LEF and Verilog of the characterised cells"))
     views.add_argument("--out", default="build", help="build folder (default build)")
+    views.add_argument("--corner", default="", help="write only the Liberty of these corners")
     views.set_defaults(run=command_views)
 
     compare_parser = commands.add_parser("compare", help="a cell against its nearest kit cell, after extraction")

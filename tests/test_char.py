@@ -230,3 +230,13 @@ def test_deck_of_a_netlist_without_the_cell_fails():
 
     with pytest.raises(deck.DeckError, match="no .subckt sp_xnx2_1"):
         deck.ports(CASES / "netlist_tgmux2_ports.spice", "sp_xnx2_1")
+
+
+@pytest.mark.parametrize("log, fatal", [
+    ("Warning: singular matrix:  check node x1.a\nNote: Dynamic gmin stepping completed\n", False),
+    ("Warning: singular matrix:  check node x1.a\nWarning: Dynamic gmin stepping failed\n", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 6e-09\ntran simulation(s) aborted\n", True),
+    ("Error: no such vector v(a)\n", True),
+])
+def test_log_lines_that_void_a_run(log, fatal):
+    assert bool(run.FATAL.search(log)) == fatal

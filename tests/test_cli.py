@@ -29,3 +29,18 @@ def test_missing_pdk_root_fails(monkeypatch, capsys, tmp_path):
     monkeypatch.delenv("PDK_ROOT")
     assert cli.main(["cell", "sp_tgmux2_1", "--out", str(tmp_path)]) == 1
     assert "PDK_ROOT is not set" in capsys.readouterr().err
+
+
+def test_corners_by_name_and_first_word():
+    from sprig import template
+
+    numbers = template.load()
+    chosen = cli.corners("typ,slow_1p35V_125C", numbers)
+    assert [corner["name"] for corner in chosen] == ["typ_1p20V_25C", "slow_1p35V_125C"]
+    assert chosen[1]["process"] == "ss" and chosen[1]["vdd"] == 1.35
+
+
+def test_ambiguous_or_unknown_corner_fails(capsys):
+    assert cli.main(["char", "--corner", "fast", "sp_tgmux2_1"]) == 1
+    assert "corner 'fast' is not one of" in capsys.readouterr().err
+    assert cli.main(["char", "--corner", "nokit_corner", "sp_tgmux2_1"]) == 1

@@ -11,9 +11,9 @@ from sprig.char import arcs as arcs_module
 from sprig.char import deck as deck_module
 from sprig.char import waves
 
-# ngspice log lines that void a run
-FATAL = re.compile(r"^(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|"
-                   r"no simulations run|unable to find definition", re.I | re.M)
+# ngspice log lines that void a run; a singular matrix that gmin stepping resolves is only a warning
+FATAL = re.compile(r"^(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                   r"no simulations run|unable to find definition|gmin stepping failed", re.I | re.M)
 
 
 class CharError(Exception):

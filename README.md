@@ -41,6 +41,10 @@ The first of them creates the Python environment `build/venv` from `pyproject.to
 | Library views | `sprig views NAME ...` | lib/sprig_CORNER.lib, lef/sprig.lef, verilog/sprig.v |
 | Kit comparison | `sprig compare NAME KITCELL` | compare/NAME_CORNER/table.md |
 
+`make corners` characterises the cells at the kit's four other corners (fast_1p32V_m40C, typ_1p50V_25C,
+slow_1p35V_125C and fast_1p65V_m40C) and writes their Liberty to `build/lib/sprig_CORNER.lib`. It runs outside
+CI, its Liberty is not committed, and no `signoff` configuration re-simulates it yet.
+
 The library views are committed in `lib/`, `lef/` and `verilog/`. After a change that moves them, run
 `make commit-views` and commit the result. `signoff` compares the committed views with the ones just built.
 
