@@ -123,9 +123,9 @@ The budget of `.ci/run` is therefore 100 core-minutes, split as follows.
 | Margin for steps that run on one core | 7 |
 
 `.ci/run` prints its wall time and core-minutes at the end. Today it builds and characterises three cells and
-runs one configuration. Characterisation at two corners takes 1.3 core-minutes for sp_tgmux2_1 and 3.9 for
-sp_xnx2_1, within the 6 that a combinational cell may take, and about 12 for sp_dca_1, which is over it and
-listed in `signoff/pending`.
+runs one configuration. In the runs of `make check` on 2026-12-19, characterisation at two corners took 0.9 to
+1.3 core-minutes for sp_tgmux2_1 and 2.9 to 3.9 for sp_xnx2_1, within the 6 that a combinational cell may take,
+and 8.6 to 12 for sp_dca_1, which is over it and listed in `signoff/pending`.
 
 ## Repository
 

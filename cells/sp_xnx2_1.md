@@ -37,8 +37,7 @@ loss, unlike a pass-transistor XOR.
 
 Every device has one width per type, 0.64 um for the NMOS and 0.84 um for the PMOS, within the range of
 the kit's sg13g2_xor2_1 (0.55 to 0.74 um NMOS, 1.00 to 1.12 um PMOS). XN follows X by one inverter delay,
-so X and XN do not switch together. The skew adds to the delay of sp_dca_1. Its bench, xskew_sp_xnx2_1,
-comes with the new circuit of this cell and is not written yet.
+so X and XN do not switch together, and the skew adds to the delay of sp_dca_1.
 
 ## Layout
 
@@ -70,7 +69,10 @@ brought the characteriser.
 | Characterisation time | 116 s at typ and 115 s at slow, 3.9 core-minutes in all | `sprig char` in `make check` |
 
 The stretch row of 8 sites is missed, because the two PMOS Activ breaks cost about two contacted pitches.
-The skew row sp_xnx2_1_skew is open, because its bench comes with the new circuit.
+The skew row sp_xnx2_1_skew (at most 50 ps) is open. The bench xskew_sp_xnx2_1, with sg13g2_buf_1 drivers and
+one extracted sp_dca_1 plus 1.5 fF of wire on X and XN, gives 100 ps at typ and 163 ps at slow, with a
+glitch of 5.2% of VDD when both inputs change at once (`signoff sim signoff/central.toml xskew_sp_xnx2_1`
+on 2026-12-19). A circuit with X and XN at the same depth from the inputs is not built yet.
 
 ## Timing and power
 
