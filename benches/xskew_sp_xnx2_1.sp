@@ -22,11 +22,27 @@ tran 1p 26n 0 5p
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 
-* crossings of X and XN after the eight single-input edges, of the ten in slots 1 to 10
+* first crossing of X and of XN after each of the eight single-input edges (slots 1 to 4, 6, 7, 9 and 10);
+* a crossing that is missing or falls outside its 2 ns slot fails the bench;
+* xn_lag_ps_N is XN's crossing less X's at edge N, in that order
 let skew = 0
-foreach edge 1 2 3 4 6 7 9 10
-  meas tran tx when v(x)=$&half cross=$edge
-  meas tran txn when v(xn)=$&half cross=$edge
+let missing = 0
+let edge = 0
+foreach start 2e-9 4e-9 6e-9 8e-9 12e-9 14e-9 18e-9 20e-9
+  let tx = 1
+  let txn = 1
+  meas tran tx when v(x)=$&half cross=1 td=$start
+  meas tran txn when v(xn)=$&half cross=1 td=$start
+  let late = $start + 2e-9
+  if tx > late
+    let missing = missing + 1
+  end
+  if txn > late
+    let missing = missing + 1
+  end
+  let edge = edge + 1
+  let lag_ps = (txn - tx) * 1e12
+  echo xn_lag_ps_$&edge = $&lag_ps
   let this = abs(tx - txn)
   if this > skew
     let skew = this
@@ -41,7 +57,11 @@ let glitch_pct = 100 * xpeak / supply
 if (supply - xnfloor) > xpeak
   let glitch_pct = 100 * (supply - xnfloor) / supply
 end
-echo skew_ps = $&skew_ps
+if missing > 0
+  echo xskew failed: $&missing crossings missing
+else
+  echo skew_ps = $&skew_ps
+end
 echo glitch_pct = $&glitch_pct
 .endc
 .end

@@ -59,3 +59,20 @@ def test_missing_cell_fails(tmp_path):
 def test_garbled_cell_fails(tmp_path):
     result, figures = _run(tmp_path, "xskew_sp_xnx2_1", standins((10, 10), (10, 10), ports="a b x vdd vss"))
     assert "skew_ps" not in figures
+
+
+def test_output_that_never_switches_fails(tmp_path):
+    # X of the cell held low; the buffer's source further down keeps its own line
+    text = standins((10, 10), (10, 10))
+    head, tail = text.split("\nbx x 0 v = ", 1)
+    stuck = head + "\nbx x 0 v = 0\n" + tail.split("\n", 1)[1]
+    result, figures = _run(tmp_path, "xskew_sp_xnx2_1", stuck)
+    assert "skew_ps" not in figures
+    assert "2 crossings missing" not in result.stdout
+    assert "8 crossings missing" in result.stdout
+
+
+def test_crossing_later_than_its_slot_fails(tmp_path):
+    result, figures = _run(tmp_path, "xskew_sp_xnx2_1", standins((10, 10), (2100, 10)))
+    assert "skew_ps" not in figures
+    assert "crossings missing" in result.stdout
