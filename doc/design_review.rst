@@ -192,7 +192,8 @@ the schematics of that time, and ran short schematic simulations with sg13g2_buf
      - At the slow corner A to X took 93 ps from an ideal ramp and 152 ps from sg13g2_buf_1, because the charge through pin A grew with the output load.
      - medium
      - The pins A and B of sp_xnx2_1 reach transistor gates only.
-     - The new schematic of sp_xnx2_1 and the cross-check of its skew against its arcs (not built yet). The present cell's pins reach gates only.
+     - The new schematic of sp_xnx2_1 (not built yet). The present cell's pins reach gates only, and tests/test_xskew_crosscheck.py
+       compares its bench skew with its arcs edge by edge.
 
 Found in use
 ------------
@@ -213,3 +214,15 @@ Found in use
      - Each width row states the drawn extent, the prBoundary width of the same site count plus 0.48 um.
        No site count changed, and the project's own prBoundary width check was removed.
      - The spec check of every ``signoff run``.
+   * - W2 XN timed with X unloaded
+     - The characteriser timed each output of sp_xnx2_1 with 1 fF on the other. XN comes from X through an inverter, so with one sp_dca_1
+       on each output, as in the block, the Liberty put XN 32 ps at most behind X where the bench xskew_sp_xnx2_1 gives 100 ps at typ.
+     - high
+     - sp_xnx2_1 is characterised with X and XN at the same load of each table entry, as one sp_dca_1 loads both.
+     - tests/test_xskew_crosscheck.py: the bench's lag of XN behind X at each of its eight edges against the Liberty arcs.
+   * - W3 A skew bench that passes a dead cell
+     - The bench xskew_sp_xnx2_1 counted crossings from the start of the run; where X never switched its measurements failed and it
+       printed 0 ps of skew. A sizing sweep met this with a feedback pair strong enough to latch the pass core.
+     - high
+     - Each edge is timed from its own slot, and a crossing that is missing or later than its 2 ns slot leaves no skew_ps, which fails the row.
+     - tests/test_xskew_bench.py: an output held low, and a crossing 2.1 ns late.

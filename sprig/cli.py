@@ -162,7 +162,7 @@ def command_compare(args):
         netlists[args.kit_cell] = ROOT / kit_cell["netlist"]
     for corner in corners(args.corner, numbers):
         with Step(f"{args.name} against {args.kit_cell} at {corner['name']}"):
-            folder = out / "compare" / f"{args.name}_{corner['name']}"
+            folder = out / "compare" / f"{args.name}_{args.kit_cell}_{corner['name']}"
             result = compare.compare(sprig_side, kit_side, corner, draw.kit_root(), netlists, folder)
             text = compare.table(result, sprig_side, kit_side, corner)
             (folder / "table.md").write_text(text)

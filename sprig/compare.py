@@ -21,6 +21,10 @@ KIT_CELLS = {
                       "S2": "(!X & CI2) | (X & !CI2)", "CO2": "(!X & A) | (X & CI2)"},
         "inputs": ["A", "X", "CI1", "CI2"], "area": 4 * 18.144 + 2 * 5.4432,
         "netlist": "cells/reference/sg13g2_dca_equivalent.spice", "parts": ["sg13g2_mux2_1", "sg13g2_inv_1"]},
+    # the kit's way to have both polarities of sp_xnx2_1: sg13g2_xor2_1 and an sg13g2_inv_1 on its output
+    "sg13g2_xnx_equivalent": {
+        "functions": {"X": "A ^ B", "XN": "!(A ^ B)"}, "inputs": ["A", "B"], "area": 14.5152 + 5.4432,
+        "netlist": "cells/reference/sg13g2_xnx_equivalent.spice", "parts": ["sg13g2_xor2_1", "sg13g2_inv_1"]},
 }
 DRIVER = "sg13g2_buf_1"
 RAMP_SLEW_NS = 0.05

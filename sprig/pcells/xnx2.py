@@ -10,6 +10,8 @@ class Xnx2(SprigCell):
     SITES = 10
     PINS = {"A": "INPUT", "B": "INPUT", "X": "OUTPUT", "XN": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
     FUNCTIONS = {"X": "A ^ B", "XN": "!(A ^ B)"}
+    # XN follows X through an inverter, so XN is timed with X at the same load, as one sp_dca_1 loads both
+    SHARED = True
     SIZES = {
         "wn": ("NMOS width (um)", 0.64),
         "wp": ("PMOS width (um)", 0.84),

@@ -39,7 +39,7 @@ The first of them creates the Python environment `build/venv` from `pyproject.to
 | Extraction | `signoff extract signoff/central.toml NAME` | extracted/NAME.spice |
 | Characterisation | `sprig char --corner typ,slow NAME` | lib/CORNER/NAME.lib, with the runs in char/NAME/CORNER/ |
 | Library views | `sprig views NAME ...` | lib/sprig_CORNER.lib, lef/sprig.lef, verilog/sprig.v |
-| Kit comparison | `sprig compare NAME KITCELL` | compare/NAME_CORNER/table.md |
+| Kit comparison | `sprig compare NAME KITCELL` | compare/NAME_KITCELL_CORNER/table.md |
 
 `make corners` characterises the cells at the kit's four other corners (fast_1p32V_m40C, typ_1p50V_25C,
 slow_1p35V_125C and fast_1p65V_m40C) and writes their Liberty to `build/lib/sprig_CORNER.lib`. It runs outside
@@ -83,8 +83,10 @@ final state comes from VDD and not from an input.
 Two kinds of cell need more. Where two inputs are always each other's inverse (X and XN of sp_dca_1), the
 follower is driven with the inverse ramp of its leader, only legal input states are simulated, and the
 follower's arcs copy the leader's with the sense turned over. Where the outputs cannot load each other
-(sp_dca_1, whose outputs are pass-gate nodes), one instance times every output that an input edge moves,
-all at the same load, and the edge's energy is shared among them.
+(sp_dca_1, whose outputs are pass-gate nodes), or where one output drives another inside the cell and the
+block loads both alike (XN of sp_xnx2_1 comes from X through an inverter, and one sp_dca_1 loads both), one
+instance times every output that an input edge moves, all at the same load, and the edge's energy is shared
+among them. Other cells time each output with the smallest load of the grid on the others.
 
 A transmission-gate data input passes its load to X, so the capacitance of A0 and A1 of sp_tgmux2_1 holds
 the smallest load of the grid (0.001 pF), and the Liberty says so in a comment on the pin.

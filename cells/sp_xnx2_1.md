@@ -39,6 +39,24 @@ Every device has one width per type, 0.64 um for the NMOS and 0.84 um for the PM
 the kit's sg13g2_xor2_1 (0.55 to 0.74 um NMOS, 1.00 to 1.12 um PMOS). XN follows X by one inverter delay,
 so X and XN do not switch together, and the skew adds to the delay of sp_dca_1.
 
+### Study of a circuit with X and XN at the same depth
+
+The form that the dual carry adder paper (section 2.1) points to, input inverters feeding a pass core of
+ten transistors with a feedback pair, was sized in schematic only, with the extracted sp_dca_1 and 1.5 fF
+of wire on each output as in the bench xskew_sp_xnx2_1, at the slow corner (694 ngspice runs of the bench
+outside the repository, not committed). Its skew fell to 12 ps with 0.70 um NMOS and 1.20 um PMOS in the
+input inverters and the pass devices and 0.30 um NMOS and 0.50 um PMOS in the series and feedback devices,
+against 62 ps with the present cell's 0.64 and 0.84 um throughout and 40 to 60 ps with 0.84 um PMOS pass
+devices. With a feedback pair of 0.7 um NMOS and 0.84 um PMOS the core latched and never switched.
+
+No layout of it was drawn. The middle node of the pass core is XN in the NMOS row and X in the PMOS row,
+and it lies between the diffusions of AN and BN, each of which must reach a gate on the far side of it;
+X and XN also change sides between the rows. A single Activ chain of its seven gate columns fits in
+3.9 um, but with Metal1 as the only wiring layer and GatPoly as the only way under it, it needs three
+crossings that no arrangement tried here gives within the row height between the device rows. The
+arrangements that do give them, with GatPoly risers at an Activ break and at the cell edge, come to an
+estimated 5.1 to 5.3 um, 11 sites, against the row's 10. The row sp_xnx2_1_skew stays open.
+
 ## Layout
 
 The gate columns are, from left to right, B and A of the NOR2, A and B of the AOI21, N1 and X. The NMOS
@@ -66,31 +84,56 @@ brought the characteriser.
 | Lowest X where X is high | 99.975 % of VDD (slow corner) | the same run, bench swing_sp_xnx2_1 |
 | Highest XN where XN is low | 0.0001 % of VDD (slow corner) | the same run, bench swing_sp_xnx2_1 |
 | Lowest XN where XN is high | 100 % of VDD (both corners) | the same run, bench swing_sp_xnx2_1 |
-| Characterisation time | 116 s at typ and 115 s at slow, 3.9 core-minutes in all | `sprig char` in `make check` |
+| Characterisation time | 44.9 s at typ and 41.4 s at slow, 1.4 core-minutes in all | `sprig char sp_xnx2_1` on 2026-12-19, X and XN timed at one load |
 
 The stretch row of 8 sites is missed, because the two PMOS Activ breaks cost about two contacted pitches.
 The skew row sp_xnx2_1_skew (at most 50 ps) is open. The bench xskew_sp_xnx2_1, with sg13g2_buf_1 drivers and
 one extracted sp_dca_1 plus 1.5 fF of wire on X and XN, gives 100 ps at typ and 163 ps at slow, with a
 glitch of 5.2% of VDD when both inputs change at once (`signoff sim signoff/central.toml xskew_sp_xnx2_1`
-on 2026-12-19). A circuit with X and XN at the same depth from the inputs is not built yet.
+on 2026-12-19). A circuit with X and XN at the same depth from the inputs is not built (see the study
+above).
+
+### Skew against the Liberty arcs
+
+tests/test_xskew_crosscheck.py runs the bench at typ and takes, for each of its eight edges, the Liberty
+delays of X and XN at the bench's loads (the X and XN pin capacitance of sp_dca_1 plus 1.5 fF) and at the
+slew of sg13g2_buf_1 from the kit's Liberty. Each lag of XN behind X agrees within 15% or 15 ps; taking
+each output's other edge instead misses at least one edge by more than that. From the run of 2026-12-19:
+
+| Edge | Liberty (ps) | Bench (ps) |
+|---|---|---|
+| A rises, B = 0 | 86.9 | 96.8 |
+| A falls, B = 0 | 67.5 | 69.9 |
+| B rises, A = 0 | 88.5 | 100.4 |
+| B falls, A = 0 | 67.6 | 69.9 |
+| B rises, A = 1 | 82.2 | 85.6 |
+| B falls, A = 1 | 86.9 | 96.1 |
+| A falls, B = 1 | 88.2 | 100.2 |
+| A rises, B = 1 | 82.2 | 85.5 |
+
+The first run of this test found the Liberty's XN delays a whole inverter delay short: the characteriser
+timed XN with 1 fF on X, where the block puts one sp_dca_1 on each, and the arcs gave 32 ps of skew against
+the bench's 100 ps. The cell is now characterised with X and XN at the same load, as sp_dca_1 loads them,
+which put XN about 85 ps behind X in the tables, and signoff's arcs check passes either way.
 
 ## Timing and power
 
 Both inputs reach X and XN with a sense that depends on the other input, so every arc is split by `when`.
-The table gives the Liberty figures at an input slew of 0.0966 ns and a load of 0.0234 pF on the timed
-output, with 1 fF on the other. Delays are from input 50% to output 50%.
+The table gives the Liberty figures at an input slew of 0.0966 ns and a load of 0.0234 pF on both X and
+XN, because XN comes from X through an inverter and the block loads both alike. Delays are from input 50%
+to output 50%.
 
 | Arc | Corner | Rise (ps) | Fall (ps) | Rise slew (ps) | Fall slew (ps) |
 |---|---|---|---|---|---|
-| A to X, when !B | typ | 281.1 | 185.7 | 307.2 | 108.5 |
-| B to X, when !A | typ | 288.6 | 186.5 | 315.8 | 108.7 |
-| A to XN, when !B | typ | 232.1 | 214.5 | 134.6 | 98.3 |
-| B to XN, when !A | typ | 233.4 | 226.3 | 134.6 | 99.2 |
-| A to X, when !B | slow | 425.5 | 279.0 | 475.4 | 177.1 |
-| B to XN, when !A | slow | 355.5 | 345.4 | 208.3 | 162.2 |
+| A to X, when !B | typ | 280.6 | 185.8 | 298.6 | 104.9 |
+| B to X, when !A | typ | 288.0 | 186.9 | 307.5 | 104.9 |
+| A to XN, when !B | typ | 339.9 | 489.2 | 143.1 | 153.2 |
+| B to XN, when !A | typ | 341.0 | 498.7 | 143.1 | 154.4 |
+| A to X, when !B | slow | 424.9 | 279.2 | 460.9 | 171.9 |
+| B to XN, when !A | slow | 535.3 | 783.1 | 221.2 | 248.5 |
 
 The rising X is slow because it comes through the two series PMOS of the AOI21. Input capacitance is
-4.69 fF on A and 4.60 fF on B at typ (4.49 and 4.44 fF at slow). Mean leakage is 190.4 pW at typ and
+4.68 fF on A and 4.61 fF on B at typ (4.47 and 4.42 fF at slow). Mean leakage is 190.4 pW at typ and
 928.2 pW at slow.
 
 ## Against sg13g2_xor2_1
@@ -113,5 +156,25 @@ build as the results above.
 | Input capacitance of B (fF) | 4.60 | 4.66 | 0.99 | 4.42 | 4.49 | 0.99 |
 
 The present circuit loses to the kit cell on delay and energy. It gives both polarities, which the kit
-needs an extra sg13g2_inv_1 for, but its XN comes one inverter after X. A new circuit with X and XN at the
-same depth is the next step for this cell.
+needs an extra sg13g2_inv_1 for, but its XN comes one inverter after X.
+
+## Against sg13g2_xor2_1 with sg13g2_inv_1
+
+The kit gets both polarities from sg13g2_xor2_1 and an sg13g2_inv_1 on its output
+(cells/reference/sg13g2_xnx_equivalent.spice). `sprig compare sp_xnx2_1 sg13g2_xnx_equivalent --corner
+typ,slow` takes the same drive, loads and definitions as above; the run was made on 2026-12-19, from the
+build whose Liberty times X and XN at one load.
+
+| Figure | typ: sp_xnx2_1 | typ: kit pair | Ratio | slow: sp_xnx2_1 | slow: kit pair | Ratio |
+|---|---|---|---|---|---|---|
+| Area (um2) | 18.14 | 19.96 | 0.91 | 18.14 | 19.96 | 0.91 |
+| Worst delay from the driver's input, to the later output (ps) | 339.6 | 306.0 | 1.11 | 535.1 | 481.4 | 1.11 |
+| Worst delay from the driver's output (ps) | 271.3 | 237.1 | 1.14 | 437.1 | 382.7 | 1.14 |
+| Energy per output edge, cell and driver (fJ) | 31.32 | 33.05 | 0.95 | 25.33 | 26.72 | 0.95 |
+| Leakage (pW) | 190.4 | 224.9 | 0.85 | 928.2 | 1155 | 0.80 |
+| Input capacitance of A (fF) | 4.68 | 4.93 | 0.95 | 4.51 | 4.73 | 0.95 |
+| Input capacitance of B (fF) | 4.60 | 4.66 | 0.99 | 4.42 | 4.49 | 0.99 |
+
+Against the kit's own way to the same two outputs, sp_xnx2_1 takes 9% less area, 5% less energy and 15 to
+20% less leakage, and is 11 to 14% slower to its later output. Both make XN one inverter after X, so the
+kit pair has the same kind of skew.
