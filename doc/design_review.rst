@@ -9,7 +9,7 @@ Their figures are therefore not figures of the project's cells.
 The architecture was then fixed as each row of the table below says.
 
 Every finding must be covered by a test or run in the project.
-Today only sp_tgmux2_1 and sp_xnx2_1 are drawn, and ``signoff run signoff/central.toml`` runs the drawn checks (drc, abutment, lvs, pex, lef and original) and the model checks (logic, liberty, arcs and rebuilt) on them.
+Today sp_tgmux2_1, sp_xnx2_1 and sp_dca_1 are drawn, and ``signoff run signoff/central.toml`` runs the drawn checks (drc, abutment, lvs, pex, lef and original), the model checks (logic, liberty, arcs and rebuilt), the benches and the planted faults on them.
 Most covering tests depend on a later part of the work, and the last column names that part.
 When you change the architecture, the change goes through the same review and its findings are added to this table.
 
@@ -182,7 +182,8 @@ the schematics of that time, and ran short schematic simulations with sg13g2_buf
      - A pass-transistor core gave 41 ps of skew at the slow corner with 5 fF on each output, 51 ps with the gates of one sp_dca_1, 54 ps with sp_dca_1 connected as in the block and 59 ps with 1.5 fF of wire added.
      - high
      - The bench drives one extracted sp_dca_1 as in the block (A pin on A, CI1 low, CI2 high) with 1.5 fF of wire on X and XN.
-     - The bench xskew_sp_xnx2_1 and the row sp_xnx2_1_skew, open while the present cell gives 100 ps at typ and 163 ps at slow.
+     - The bench xskew_sp_xnx2_1 and the row sp_xnx2_1_skew, met by the 14-transistor sp_xnx2_1 with 16.1 ps at typ and 40.8 ps at
+       slow after extraction (the earlier circuit gave 100 and 163 ps).
    * - R14 First bit loads X and XN unequally
      - Taking the first bit's sums straight from X and XN hangs a multiplexer output, its route and a flip-flop D pin on one of them: 89 ps of skew at the slow corner, 127 ps with 6 fF of route.
      - high
@@ -192,8 +193,8 @@ the schematics of that time, and ran short schematic simulations with sg13g2_buf
      - At the slow corner A to X took 93 ps from an ideal ramp and 152 ps from sg13g2_buf_1, because the charge through pin A grew with the output load.
      - medium
      - The pins A and B of sp_xnx2_1 reach transistor gates only.
-     - The new schematic of sp_xnx2_1 (not built yet). The present cell's pins reach gates only, and tests/test_xskew_crosscheck.py
-       compares its bench skew with its arcs edge by edge.
+     - The schematic of sp_xnx2_1, whose pins reach the gates of its input inverters only; tests/test_xskew_crosscheck.py compares
+       the bench's skew with the arcs (edge by edge as a listed miss in ``signoff/pending``).
 
 Found in use
 ------------
@@ -215,10 +216,11 @@ Found in use
        No site count changed, and the project's own prBoundary width check was removed.
      - The spec check of every ``signoff run``.
    * - W2 XN timed with X unloaded
-     - The characteriser timed each output of sp_xnx2_1 with 1 fF on the other. XN comes from X through an inverter, so with one sp_dca_1
+     - The characteriser timed each output of sp_xnx2_1 with 1 fF on the other. In the earlier circuit XN came from X through an inverter, so with one sp_dca_1
        on each output, as in the block, the Liberty put XN 32 ps at most behind X where the bench xskew_sp_xnx2_1 gives 100 ps at typ.
      - high
-     - sp_xnx2_1 is characterised with X and XN at the same load of each table entry, as one sp_dca_1 loads both.
+     - sp_xnx2_1 is characterised with X and XN at the same load of each table entry, as one sp_dca_1 loads both; its present circuit,
+       whose outputs meet in the feedback pair, keeps that.
      - tests/test_xskew_crosscheck.py: the bench's lag of XN behind X at each of its eight edges against the Liberty arcs.
    * - W3 A skew bench that passes a dead cell
      - The bench xskew_sp_xnx2_1 counted crossings from the start of the run; where X never switched its measurements failed and it

@@ -90,48 +90,48 @@ MACRO sp_xnx2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.3848 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2223 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.775 1.45 2.545 1.785 ;
+        RECT 0.375 1.45 0.585 1.96 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.3848 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2015 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.375 1.45 0.585 2.245 ;
+        RECT 2.295 1.535 2.505 1.98 ;
     END
   END B
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1924 LAYER Metal1 ;
-    ANTENNADIFFAREA 0.5288 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.065 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.114 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.83 0.75 2.99 1.53 ;
-        RECT 2.83 1.53 4.18 1.69 ;
-        RECT 3.34 2.55 3.55 3.15 ;
-        RECT 3.39 1.69 4.18 1.825 ;
-        RECT 3.39 1.825 3.945 2.245 ;
-        RECT 3.39 2.245 3.55 2.55 ;
-        RECT 4.02 1.48 4.18 1.53 ;
+        RECT 3.255 0.75 3.665 1.65 ;
     END
   END X
   PIN XN
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.5032 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.039 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.4478 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.215 2.375 4.52 3.085 ;
-        RECT 4.36 0.75 4.52 2.375 ;
-        RECT 4.36 3.085 4.52 3.15 ;
+        RECT 1.31 0.8 2.48 0.96 ;
+        RECT 2.32 0.96 2.48 1.19 ;
+        RECT 2.32 1.19 3.065 1.35 ;
+        RECT 2.855 1.35 3.015 1.83 ;
+        RECT 2.855 1.83 3.945 1.99 ;
+        RECT 3.505 2.7 3.945 2.96 ;
+        RECT 3.64 1.99 3.945 2.7 ;
     END
   END XN
   PIN VDD
@@ -141,9 +141,9 @@ MACRO sp_xnx2_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 4.8 4 ;
-        RECT 0.28 2.99 0.44 3.56 ;
-        RECT 2.32 2.99 2.48 3.56 ;
-        RECT 3.85 2.99 4.01 3.56 ;
+        RECT 0.255 2.235 0.415 3.56 ;
+        RECT 2.66 2.71 2.82 3.56 ;
+        RECT 4.325 2.84 4.485 3.56 ;
     END
   END VDD
   PIN VSS
@@ -153,19 +153,28 @@ MACRO sp_xnx2_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 4.8 0.22 ;
-        RECT 0.28 0.22 0.44 1.01 ;
-        RECT 1.3 0.22 1.46 1.01 ;
-        RECT 3.595 0.22 3.755 1.01 ;
+        RECT 0.255 0.22 0.415 1.01 ;
+        RECT 2.66 0.22 2.82 1.01 ;
+        RECT 4.325 0.22 4.485 1.01 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.79 0.75 0.95 1.97 ;
-      RECT 0.79 1.97 3.21 2.13 ;
-      RECT 1.3 2.13 1.46 3.15 ;
-      RECT 1.81 2.31 2.99 2.47 ;
-      RECT 1.81 2.47 1.97 3.15 ;
-      RECT 2.83 2.47 2.99 3.15 ;
+      RECT 0.765 0.75 0.925 1.84 ;
+      RECT 0.765 1.84 1.775 2 ;
+      RECT 0.765 2 0.925 3.175 ;
+      RECT 1.105 1.4 1.265 1.45 ;
+      RECT 1.105 1.45 2.115 1.61 ;
+      RECT 1.105 1.61 1.265 1.66 ;
+      RECT 1.36 2.235 1.52 2.6 ;
+      RECT 1.36 2.6 2.48 2.76 ;
+      RECT 1.36 2.76 1.52 3.175 ;
+      RECT 1.615 1.79 1.775 1.84 ;
+      RECT 1.615 2 1.775 2.05 ;
+      RECT 1.955 1.15 2.115 1.45 ;
+      RECT 1.955 1.61 2.115 2.42 ;
+      RECT 2.32 2.17 3.46 2.33 ;
+      RECT 2.32 2.33 2.48 2.6 ;
   END
 END sp_xnx2_1
 

@@ -98,7 +98,10 @@ def characterise_one(name, corner, out):
     declaration = pcells.CELLS[name]
     start = time.monotonic()
     netlist = Path(out) / "extracted" / f"{name}.spice"
-    result = char_run.characterise(name, declaration.PINS, declaration.FUNCTIONS, netlist, corner, numbers["char"],
+    grid = dict(numbers["char"])
+    if declaration.SETTLE_NS:
+        grid["settle_ns"] = declaration.SETTLE_NS
+    result = char_run.characterise(name, declaration.PINS, declaration.FUNCTIONS, netlist, corner, grid,
                                    draw.kit_root(), Path(out) / "char" / name / corner["name"],
                                    declaration.PAIRS, declaration.SHARED)
     path = library.write_cell_liberty(result, numbers, out)

@@ -112,6 +112,15 @@ class Canvas:
         cap = self.rules["M1_c1"]
         return self.metal(x - size / 2, low - cap, x + size / 2, high + cap)
 
+    def contact_box(self, x, y, cap="y"):
+        """One contact on Activ with its Metal1; cap says where Metal1 takes its end enclosure"""
+        half = self.rules["Cnt_a"] / 2
+        end = self.rules["M1_c1"]
+        self.contact(x, y)
+        if cap == "x":
+            return self.metal(x - half - end, y - half, x + half + end, y + half)
+        return self.metal(x - half, y - half - end, x + half, y + half + end)
+
     def poly_contact(self, x, y, cap="y"):
         """Contact on GatPoly with its pad; cap says where Metal1 takes its end enclosure"""
         half = self.rules["Cnt_a"] / 2

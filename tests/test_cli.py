@@ -44,3 +44,35 @@ def test_ambiguous_or_unknown_corner_fails(capsys):
     assert cli.main(["char", "--corner", "fast", "sp_tgmux2_1"]) == 1
     assert "corner 'fast' is not one of" in capsys.readouterr().err
     assert cli.main(["char", "--corner", "nokit_corner", "sp_tgmux2_1"]) == 1
+
+
+class Stop(Exception):
+    pass
+
+
+def _settle_of(monkeypatch, name):
+    """The settling time that characterise_one hands the characteriser for one cell"""
+    from sprig import template
+
+    seen = {}
+
+    def stub(cell, pins, functions, netlist, corner, grid, *rest):
+        seen["settle_ns"] = grid["settle_ns"]
+        raise Stop
+
+    monkeypatch.setattr(cli.char_run, "characterise", stub)
+    corner = template.load()["corner"][0]
+    try:
+        cli.characterise_one(name, corner, "build")
+    except Stop:
+        pass
+    return seen["settle_ns"]
+
+
+def test_cell_settling_time_overrides_the_template(monkeypatch):
+    from sprig import pcells, template
+
+    assert pcells.CELLS["sp_tgmux2_1"].SETTLE_NS is None
+    assert _settle_of(monkeypatch, "sp_tgmux2_1") == template.load()["char"]["settle_ns"]
+    assert pcells.CELLS["sp_xnx2_1"].SETTLE_NS > template.load()["char"]["settle_ns"]
+    assert _settle_of(monkeypatch, "sp_xnx2_1") == pcells.CELLS["sp_xnx2_1"].SETTLE_NS

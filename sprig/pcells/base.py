@@ -15,6 +15,8 @@ class SprigCell(db.PCellDeclarationHelper):
     NOTES = {}
     PAIRS = {}
     SHARED = False
+    # time in ns for each characterised edge to settle, where the template's is too short for the cell
+    SETTLE_NS = None
     SIZES = {}
 
     def __init__(self):

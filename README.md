@@ -14,7 +14,7 @@ beside it gives the topology, the sizes and the reasons for them.
 | Cell | Function | Pins | Sites | Datasheet |
 |---|---|---|---|---|
 | sp_tgmux2_1 | X = S ? A1 : A0, transmission gates, select inverter inside | A0 A1 S X | 6 | [cells/sp_tgmux2_1.md](cells/sp_tgmux2_1.md) |
-| sp_xnx2_1 | X = A ^ B, XN = !(A ^ B) | A B X XN | 10 | [cells/sp_xnx2_1.md](cells/sp_xnx2_1.md) |
+| sp_xnx2_1 | X = A ^ B, XN = !(A ^ B), switching together | A B X XN | 10 | [cells/sp_xnx2_1.md](cells/sp_xnx2_1.md) |
 | sp_dca_1 | two sum-carry pairs from X, XN and CI1 or CI2, X = !XN | A X XN CI1 CI2 S1 CO1 S2 CO2 | 17 | [cells/sp_dca_1.md](cells/sp_dca_1.md) |
 
 The other cells of the library (sp_dca0_1, sp_tgmux2_2, sp_cbuf_4 and the multi-bit flip-flops) are not
@@ -72,7 +72,7 @@ crossing or an output that has not settled stops the command, and nothing is wri
 | Pin capacitance | charge over swing at the smallest load and the second slew, the larger of the side states |
 | Internal power | supply energy per output edge, less leakage and less the load's CV2 where the supply charged the load |
 | Leakage states | every legal input state, from every source at VDD |
-| Simulator | gear integration with trtol 0.2, steps of at most 50 ps, 15 ns for each edge to settle |
+| Simulator | gear integration with trtol 0.2, steps of at most 50 ps, 15 ns for each edge to settle (30 ns for sp_xnx2_1, whose restoring devices are small) |
 
 Every cell and corner is one deck. It holds one instance for each arc, sensitising side state and load,
 each with its own supply and input source, and ngspice repeats the transient for each input slew. An arc
@@ -83,10 +83,10 @@ final state comes from VDD and not from an input.
 Two kinds of cell need more. Where two inputs are always each other's inverse (X and XN of sp_dca_1), the
 follower is driven with the inverse ramp of its leader, only legal input states are simulated, and the
 follower's arcs copy the leader's with the sense turned over. Where the outputs cannot load each other
-(sp_dca_1, whose outputs are pass-gate nodes), or where one output drives another inside the cell and the
-block loads both alike (XN of sp_xnx2_1 comes from X through an inverter, and one sp_dca_1 loads both), one
-instance times every output that an input edge moves, all at the same load, and the edge's energy is shared
-among them. Other cells time each output with the smallest load of the grid on the others.
+(sp_dca_1, whose outputs are pass-gate nodes), or where the outputs load each other and the block loads
+both alike (X and XN of sp_xnx2_1 meet in its feedback pair, and one sp_dca_1 loads both), one instance times
+every output that an input edge moves, all at the same load, and the edge's energy is shared among them.
+Other cells time each output with the smallest load of the grid on the others.
 
 A transmission-gate data input passes its load to X, so the capacitance of A0 and A1 of sp_tgmux2_1 holds
 the smallest load of the grid (0.001 pF), and the Liberty says so in a comment on the pin.
