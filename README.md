@@ -126,10 +126,10 @@ The budget of `.ci/run` is therefore 100 core-minutes, split as follows.
 
 `.ci/run` prints its wall time and core-minutes at the end. Today it builds and characterises three cells and
 runs one configuration. In the runs of `make check` on 2026-12-19, characterisation at two corners took 0.9 to
-1.3 core-minutes for sp_tgmux2_1 and 3.0 for sp_xnx2_1 (its present circuit, 85.8 and 95.6 s in the last run,
-with 30 ns of settling), within the 6 that a combinational cell may take, and 8.6 to 12 for sp_dca_1 (11.0 in
-the last run), which is over it and listed in `signoff/pending`. The last run of `.ci/run` took 456 s and
-20.4 core-minutes.
+1.3 core-minutes for sp_tgmux2_1 and 2.7 to 3.0 for sp_xnx2_1 (its present circuit, with 30 ns of settling),
+within the 6 that a combinational cell may take, and 8.6 to 12 for sp_dca_1, which is over it and listed in
+`signoff/pending`. The two runs of `.ci/run` after the present sp_xnx2_1 took 456 s and 20.4 core-minutes, and
+418 s and 18.7 core-minutes.
 
 ## Repository
 
