@@ -5,8 +5,9 @@ import subprocess
 
 import pytest
 
-from sprig import ROOT, draw, template
+from sprig import ROOT, draw
 from sprig.char import deck
+from test_crosscheck import typical
 
 BUILD = ROOT / "build"
 KIT_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -21,10 +22,6 @@ TOLERANCE, TOLERANCE_PS = 0.15, 15.0
 EDGES = [("A", 1, 0), ("A", 0, 0), ("B", 1, 0), ("B", 0, 0), ("B", 1, 1), ("B", 0, 1), ("A", 0, 1), ("A", 1, 1)]
 
 
-def typical():
-    return next(c for c in template.load()["corner"] if c["process"] == "tt")
-
-
 def parse(path):
     from liberty.parser import parse_liberty
 
@@ -33,15 +30,16 @@ def parse(path):
 
 
 def interpolate(group, slew, load):
-    """Bilinear value of a 2D table at (slew, load), clamped to its grid"""
+    """Bilinear value of a 2D table at (slew, load), which must lie on its grid"""
     slews = list(group.get_array("index_1")[0])
     loads = list(group.get_array("index_2")[0])
     values = group.get_array("values")
 
     def bracket(axis, value):
+        if not axis[0] <= value <= axis[-1]:
+            raise AssertionError(f"{value} lies outside the table's grid {axis[0]} to {axis[-1]}")
         index = max(0, min(len(axis) - 2, sum(1 for point in axis if point <= value) - 1))
-        share = (value - axis[index]) / (axis[index + 1] - axis[index])
-        return index, min(max(share, 0.0), 1.0)
+        return index, (value - axis[index]) / (axis[index + 1] - axis[index])
 
     i, s = bracket(slews, slew)
     j, t = bracket(loads, load)
@@ -128,16 +126,40 @@ def runs(tmp_path_factory):
     skew, measured = bench(tmp_path_factory.mktemp("xskew"))
     for row, lag in zip(rows, measured):
         print(f"{row}; bench {lag:.1f} ps")
-    assert skew == pytest.approx(max(abs(lag) for lag in measured), abs=0.1)
+    assert skew == pytest.approx(largest_lag(measured), abs=0.1)
     return expected, swapped, skew, measured
+
+
+def largest_lag(lags):
+    return max(abs(lag) for lag in lags)
+
+
+@pytest.mark.parametrize("lags", [[3.0, -12.0, 7.0], [7.0, -12.0, 3.0]])
+def test_largest_lag_in_both_orders(lags):
+    assert largest_lag(lags) == 12.0
+
+
+def test_bound_just_past_each_limit():
+    # 15 ps holds below 100 ps of lag, 15% above it
+    assert close(65.0, 50.0) and not close(65.1, 50.0)
+    assert close(170.0, 200.0) and not close(169.9, 200.0)
+
+
+def test_table_off_its_grid_fails():
+    class Table:
+        def get_array(self, key):
+            return {"index_1": [[0.1, 0.2]], "index_2": [[0.01, 0.02]], "values": [[1.0, 2.0], [3.0, 4.0]]}[key]
+
+    assert interpolate(Table(), 0.15, 0.015) == pytest.approx(2.5)
+    with pytest.raises(AssertionError, match="outside the table's grid"):
+        interpolate(Table(), 0.25, 0.015)
 
 
 def test_bench_skew_against_the_largest_liberty_lag(runs):
     expected, swapped, skew, _ = runs
-    largest = max(abs(lag) for lag in expected)
-    print(f"bench {skew:.1f} ps, Liberty {largest:.1f} ps, with X's other edge "
-          f"{max(abs(lag) for lag in swapped):.1f} ps")
-    assert not close(skew, max(abs(lag) for lag in swapped)), "the edges are too close here to tell a swap"
+    largest = largest_lag(expected)
+    print(f"bench {skew:.1f} ps, Liberty {largest:.1f} ps, with X's other edge {largest_lag(swapped):.1f} ps")
+    assert not close(skew, largest_lag(swapped)), "the edges are too close here to tell a swap"
     assert close(skew, largest)
 
 

@@ -82,8 +82,8 @@ row, gate AN, the series nodes, gate BN, VSS and VDD.
   gate: X reaches it from above and is carried down in GatPoly, under XN, to the NMOS drain beside it; the
   NMOS half of the gate turns away to a contact on XN.
 - The NMOS Activ steps from 0.58 to 0.70 um before the BN column and down to 0.30 um after inverter B; the
-  PMOS Activ steps at the columns either side of inverter B and before the series pair. Each step is 0.23 um
-  or more from the gates beside it.
+  PMOS Activ steps at the columns either side of inverter B and before the series pair. Each step that
+  narrows the Activ is 0.23 um or more from the gate it leaves (Act.c).
 - The pins reach Via1 on track crossings at x = 0.48 um (A, y = 1.68 um), 2.40 um (B, y = 1.68 um), 3.36 um
   (X, y = 1.26 um) and 3.84 um (XN, y = 2.10 and 2.52 um).
 
