@@ -3,10 +3,11 @@
 import klayout.db as db
 
 from sprig.pcells.dca import Dca
+from sprig.pcells.dfrbp4 import Dfrbp4
 from sprig.pcells.tgmux2 import TgMux2
 from sprig.pcells.xnx2 import Xnx2
 
-CELLS = {cell.NAME: cell for cell in (TgMux2, Xnx2, Dca)}
+CELLS = {cell.NAME: cell for cell in (TgMux2, Xnx2, Dca, Dfrbp4)}
 
 LIBRARY = "SPRIG"
 

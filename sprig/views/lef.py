@@ -13,7 +13,7 @@ def _rects(region, dbu):
         for piece in polygon.decompose_trapezoids():
             box = piece.bbox()
             if piece.num_points() != 4 or db.Polygon(box) != piece:
-                raise LefError(f"Metal1 shape {polygon} is not Manhattan")
+                raise LefError(f"metal shape {polygon} is not Manhattan")
             rects.append(tuple(round(v * dbu, 3) for v in (box.left, box.bottom, box.right, box.top)))
     return sorted(rects)
 
@@ -120,12 +120,20 @@ def write(layout, cell, template, pins, path):
             lines.append("        RECT {:g} {:g} {:g} {:g} ;".format(*rect))
         lines.append("    END")
         lines.append(f"  END {name}")
-    rects = _rects(obstruction, layout.dbu)
-    if rects:
+    # every other metal, the upper layers of cells that route inside on them included
+    blocked = [("Metal1", _rects(obstruction, layout.dbu))]
+    for name, key in (("Metal2", "metal2"), ("Metal3", "metal3")):
+        if key in template["layers"]:
+            region = db.Region(cell.begin_shapes_rec(layout.layer(*template["layers"][key]))).merged()
+            blocked.append((name, _rects(region, layout.dbu)))
+    if any(rects for _, rects in blocked):
         lines.append("  OBS")
-        lines.append("    LAYER Metal1 ;")
-        for rect in rects:
-            lines.append("      RECT {:g} {:g} {:g} {:g} ;".format(*rect))
+        for name, rects in blocked:
+            if not rects:
+                continue
+            lines.append(f"    LAYER {name} ;")
+            for rect in rects:
+                lines.append("      RECT {:g} {:g} {:g} {:g} ;".format(*rect))
         lines.append("  END")
     lines.append(f"END {cell.name}")
     lines.append("")
