@@ -71,29 +71,26 @@ def bit_parts():
 
 
 def clock_parts():
-    """CKN = !CLK, then CKP = !CKN, each inverter in two fingers"""
-    first = Section([
-        Diffusion("CKN", "CKN", tracks=[GLOBALS["CKN"], TRACKS["c"]]),
-        Gate("CLK", "CLK"),
+    """CKN = !CLK, then CKP = !CKN, each inverter in two fingers on one pair of Activ strips"""
+    chain = Section([
         Diffusion("VSS", "VDD"),
-        Gate("CLK", "CLK"),
+        Gate("CLK", "CLK", run="top"),
         Diffusion("CKN", "CKN", tracks=[GLOBALS["CKN"], TRACKS["c"]]),
-    ], wn=0.50, wp=0.75)
-    second = Section([
-        Diffusion("CKP", "CKP", tracks=[GLOBALS["CKP"]]),
-        Gate("CKN", "CKN", track=TRACKS["c"]),
+        Gate("CLK", "CLK", run="top", tap=False),
         Diffusion("VSS", "VDD"),
-        Gate("CKN", "CKN", track=TRACKS["c"]),
+        Gate("CKN", "CKN", run="bottom", track=TRACKS["c"]),
         Diffusion("CKP", "CKP", tracks=[GLOBALS["CKP"]]),
+        Gate("CKN", "CKN", run="bottom", tap=False),
+        Diffusion("VSS", "VDD"),
     ], wn=0.50, wp=0.75)
-    return [Space(MARGIN + ACTIV_END), Post("CLK", 2.94, SITE), first, Post("RESET_B", 0.84, SITE), second, Space(MARGIN)]
+    return [Space(MARGIN), Post("CLK", 2.94, SITE), chain, Space(MARGIN)]
 
 
 class Dfrbp4(SprigCell):
     """Four D flip-flops with active-low asynchronous reset, sharing one clock stage in the middle"""
 
     NAME = "sp_dfrbp4_1"
-    SITES = 113
+    SITES = 109
     PINS = dict(
         [(f"D{bit}", "INPUT") for bit in range(BITS)]
         + [("CLK", "INPUT"), ("RESET_B", "INPUT")]
@@ -194,13 +191,13 @@ class Dfrbp4(SprigCell):
         """Metal1 from the net to a Via1 landing on a track crossing, with Metal2 free above or below it
 
         Returns the riser and the landing row, or None where there is no room. The pins of nets that every
-        clock and RESET_B are taken in the clock stage, between the x of window.
+        clock is taken in the clock stage, between the x of window.
         """
         rules = c.rules
         space = rules["M1_b"]
         own = [box for layer, name, box in shapes if layer == "metal1" and name == net]
         anchors = own
-        if net in ("CLK", "RESET_B"):
+        if net == "CLK":
             anchors = [box for box in own if window[0] <= box[0] and box[2] <= window[1]]
         others = [box for layer, name, box in shapes if layer == "metal1" and name != net]
         upper = [box for layer, name, box in shapes if layer in ("metal2", "via1")]
