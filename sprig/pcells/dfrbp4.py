@@ -142,11 +142,11 @@ class Dfrbp4(SprigCell):
             raise DrawError(f"{self.NAME}: no placement inside the cell gives every pin a Via1 landing")
         shapes = self.place_all(c, bit, clock, left, bit_width, clock_width, dry=False)
 
-        # Metal3 lines of the shared nets, over every stacked via
+        # Metal3 lines of the shared nets across the whole cell, so that every bit has them above it alike
+        half = c.rules["Mn_a"] / 2
+        end = c.rules["Mn_b"] / 2 + 0.005
         for net, y in GLOBALS.items():
-            xs = [(box[0] + box[2]) / 2 for layer, name, box in shapes if layer == "via2" and name == net]
-            half = c.rules["Mn_a"] / 2
-            c.box("metal3", min(xs) - 0.145, y - half, max(xs) + 0.145, y + half)
+            c.box("metal3", end, y - half, self.width - end, y + half)
 
         # pins, each with Metal1 out to its landing
         for net, (riser, across) in tabs.items():
