@@ -177,10 +177,13 @@ class Bit:
                 y = min(max(track, low), high)
                 shapes += self.pad(gate.n, gate.hook, y, track)
             return shapes
+        ys = {row: min(max(self.track(net), low), high) for net, row in ((gate.n, "n"), (gate.p, "p")) if net}
+        if len(ys) == 2 and ys["p"] - ys["n"] < 2 * self.half_pad + r["Gat_b"] - 1e-9:
+            raise DrawError(f"split gate {gate.n}/{gate.p}: pads at {ys['n']} and {ys['p']} are too close")
         for net, row in ((gate.n, "n"), (gate.p, "p")):
             if net is None:
                 continue
-            y = min(max(self.track(net), low), high)
+            y = ys[row]
             if row == "n":
                 shapes.append(Shape("gatpoly", -self.half_gate, bottom, self.half_gate, y, net))
             else:
