@@ -1,6 +1,7 @@
 """sprig command line"""
 
 import argparse
+import json
 import os
 import sys
 import time
@@ -10,6 +11,8 @@ from pathlib import Path
 from sprig import KIT, ROOT, build, draw, logic, pcells, pins, template
 from sprig.char import liberty as liberty_writer
 from sprig.char import run as char_run
+from sprig.char import sequential as char_sequential
+from sprig.char.bisect import BisectError
 from sprig.char.deck import DeckError
 from sprig.char.waves import WaveError
 from sprig.compare import CompareError
@@ -48,9 +51,7 @@ def make_cell(name, out):
         lef.write(layout, cell, numbers, declaration.PINS, out / "lef" / f"{name}.lef")
 
     with Step(f"{name}: Verilog"):
-        delays, source = cell_delays(name, numbers, out)
-        verilog.write(name, declaration.PINS, declaration.FUNCTIONS, out / "verilog" / f"{name}.v", delays, source)
-        print(f"    delays: {source or 'none, no Liberty holds the cell yet'}")
+        write_model(name, numbers, out)
 
 
 def typical(numbers):
@@ -73,9 +74,22 @@ def cell_delays(name, numbers, out):
     return None, None
 
 
+def write_model(name, numbers, out):
+    delays, source = cell_delays(name, numbers, out)
+    library.write_model(name, out / "verilog" / f"{name}.v", delays, source)
+    print(f"    delays: {source or 'none, no Liberty holds the cell yet'}")
+
+
 def command_cell(args):
     for name in cell_names(args):
         make_cell(name, Path(args.out))
+
+
+def command_model(args):
+    numbers = template.load()
+    for name in cell_names(args, drafts=True):
+        with Step(f"{name}: Verilog model"):
+            write_model(name, numbers, Path(args.out))
 
 
 def corners(text, numbers):
@@ -92,18 +106,44 @@ def corners(text, numbers):
     return chosen
 
 
-def characterise_one(name, corner, out):
+def netlist_path(pattern, name, out):
+    """The netlist to characterise: the extracted one unless a pattern such as cells/{cell}.spice is given"""
+    if not pattern:
+        return Path(out) / "extracted" / f"{name}.spice"
+    return Path(pattern.replace("{cell}", name))
+
+
+def earlier_values(pattern, name, corner):
+    """Bisected values of an earlier result, such as build/char/{cell}/{corner}/result.json of a schematic run"""
+    if not pattern:
+        return None
+    path = Path(pattern.replace("{cell}", name).replace("{corner}", corner["name"]))
+    try:
+        found = json.loads(path.read_text())["bisected_ns"]
+    except OSError:
+        raise char_run.CharError(f"{path}: no earlier result to start from") from None
+    except (ValueError, KeyError, TypeError):
+        raise char_run.CharError(f"{path}: holds no bisected values") from None
+    return found
+
+
+def characterise_one(name, corner, out, netlist_pattern=None, start_pattern=None):
     """One cell at one corner, in a process of its own"""
     numbers = template.load()
-    declaration = pcells.CELLS[name]
+    declaration = library.declaration(name)
     start = time.monotonic()
-    netlist = Path(out) / "extracted" / f"{name}.spice"
+    netlist = netlist_path(netlist_pattern, name, out)
     grid = dict(numbers["char"])
-    if declaration.SETTLE_NS:
-        grid["settle_ns"] = declaration.SETTLE_NS
-    result = char_run.characterise(name, declaration.PINS, declaration.FUNCTIONS, netlist, corner, grid,
-                                   draw.kit_root(), Path(out) / "char" / name / corner["name"],
-                                   declaration.PAIRS, declaration.SHARED)
+    folder = Path(out) / "char" / name / corner["name"]
+    if getattr(declaration, "SEQUENTIAL", None):
+        earlier = earlier_values(start_pattern, name, corner)
+        result = char_sequential.characterise(name, declaration.PINS, declaration.SEQUENTIAL, netlist, corner, grid,
+                                              draw.kit_root(), folder, start=earlier)
+    else:
+        if declaration.SETTLE_NS:
+            grid["settle_ns"] = declaration.SETTLE_NS
+        result = char_run.characterise(name, declaration.PINS, declaration.FUNCTIONS, netlist, corner, grid,
+                                       draw.kit_root(), folder, declaration.PAIRS, declaration.SHARED)
     path = library.write_cell_liberty(result, numbers, out)
     return name, corner["name"], path, time.monotonic() - start, time.process_time()
 
@@ -111,12 +151,13 @@ def characterise_one(name, corner, out):
 def command_char(args):
     numbers = template.load()
     chosen = corners(args.corner, numbers)
-    names = cell_names(args)
+    names = cell_names(args, drafts=True)
     jobs = [(name, corner) for name in names for corner in chosen]
     workers = max(1, min(args.jobs or os.cpu_count() or 1, len(jobs)))
     print(f"[sprig] characterising {len(jobs)} cell corners in {workers} processes", flush=True)
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(characterise_one, name, corner, args.out) for name, corner in jobs]
+        futures = [pool.submit(characterise_one, name, corner, args.out, args.netlist, args.start)
+                   for name, corner in jobs]
         for future in futures:
             name, corner, path, wall, _ = future.result()
             print(f"[sprig] {name} at {corner}: {path} in {wall:.1f} s", flush=True)
@@ -172,11 +213,12 @@ def command_compare(args):
             print(text)
 
 
-def cell_names(args):
-    unknown = [name for name in args.names if name not in pcells.CELLS]
+def cell_names(args, drafts=False):
+    """Named cells; drafts admits cells whose PCell is not registered yet"""
+    known = set(pcells.CELLS) | (set(library.DRAFTS) if drafts else set())
+    unknown = [name for name in args.names if name not in known]
     if unknown:
-        known = ", ".join(sorted(pcells.CELLS))
-        raise build.UnknownCell(f"unknown cell {', '.join(unknown)}; the library has {known}")
+        raise build.UnknownCell(f"unknown cell {', '.join(unknown)}; the library has {', '.join(sorted(known))}")
     names = sorted(pcells.CELLS) if args.all else args.names
     if not names:
         raise build.UnknownCell("name at least one cell, or give --all")
@@ -202,7 +244,15 @@ def main(argv=None):
     char.add_argument("--corner", default="typ,slow", help="corners, comma-separated (default typ,slow)")
     char.add_argument("--out", default="build", help="build folder that holds extracted/ (default build)")
     char.add_argument("--jobs", type=int, default=0, help="processes at once (default: one a core)")
+    char.add_argument("--netlist", default="",
+                      help="netlist of each cell, with {cell} for its name (default OUT/extracted/{cell}.spice)")
+    char.add_argument("--start", default="",
+                      help="flip-flops: start each bisection at an earlier result, with {cell} and {corner}")
     char.set_defaults(run=command_char)
+
+    model = add_cells(commands.add_parser("model", help="Verilog models of cells from their typical Liberty"))
+    model.add_argument("--out", default="build", help="build folder (default build)")
+    model.set_defaults(run=command_model)
 
     views = add_cells(commands.add_parser("views", help="merged Liberty, LEF and Verilog of the characterised cells"))
     views.add_argument("--out", default="build", help="build folder (default build)")
@@ -224,7 +274,8 @@ def main(argv=None):
         args.run(args)
     except (build.UnknownCell, template.TemplateError, draw.DrawError, lef.LefError,
             cdl.SchematicError, pins.PinError, logic.LogicError, char_run.CharError, DeckError, WaveError,
-            liberty_writer.LibertyError, library.ViewError, verilog.DelayError, CompareError, ValueError) as error:
+            liberty_writer.LibertyError, library.ViewError, verilog.DelayError, CompareError, BisectError,
+            ValueError) as error:
         print(f"sprig: {error}", file=sys.stderr)
         return 1
     return 0

@@ -152,7 +152,167 @@ def cell_group(result, area, pins, functions, notes=None):
     return lines
 
 
-def library(name, corner, slews, loads, groups, generator):
+def sequential_templates(slews, constraint_slews):
+    """Templates that only flip-flop cells use"""
+    return [
+        "  lu_table_template (constraint_4x4) {",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
+        f"    index_1 ({row(constraint_slews)});",
+        f"    index_2 ({row(constraint_slews)});",
+        "  }",
+        "  lu_table_template (pulse_4) {",
+        "    variable_1 : constrained_pin_transition;",
+        f"    index_1 ({row(constraint_slews)});",
+        "  }",
+        "  power_lut_template (passive_7) {",
+        "    variable_1 : input_transition_time;",
+        f"    index_1 ({row(slews)});",
+        "  }",
+    ]
+
+
+def check_sequential(result, bits):
+    """Every figure that the flip-flop writer needs must be there, finite and of its grid's shape"""
+    for key in ("cell", "corner", "slews_ns", "loads_pf", "constraint_slews_ns", "arcs", "constraints",
+                "pin_power", "capacitance_pf", "leakage_pw", "criterion"):
+        if key not in result:
+            raise LibertyError(f"characterisation result has no {key}")
+    cell = result["cell"]
+    shapes = {"delay": (len(result["slews_ns"]), len(result["loads_pf"])),
+              "constraint": (len(result["constraint_slews_ns"]),) * 2}
+
+    def finite(values, what, shape):
+        rows = values if len(shape) == 2 else [values]
+        width = shape[-1]
+        if not values or len(rows) != (shape[0] if len(shape) == 2 else 1) or any(len(r) != width for r in rows):
+            raise LibertyError(f"{cell}: {what} is not a {' by '.join(str(n) for n in shape)} table")
+        if any(not isinstance(v, (int, float)) or v != v or v in (float("inf"), float("-inf"))
+               for r in rows for v in r):
+            raise LibertyError(f"{cell}: {what} holds a value that is not finite")
+
+    for arc in result["arcs"]:
+        for key, values in arc.items():
+            if key.startswith(("cell_", "rise_", "fall_")):
+                finite(values, f"{arc['related']} to {arc['output']} {key}", shapes["delay"])
+    for check in result["constraints"]:
+        for key in ("rise_constraint", "fall_constraint"):
+            if key in check:
+                shape = shapes["constraint"] if check["type"] != "min_pulse_width" else shapes["constraint"][:1]
+                finite(check[key], f"{check['pin']} {check['type']} {key}", shape)
+    for power in result["pin_power"]:
+        for key in ("rise_power", "fall_power"):
+            if key in power:
+                finite(power[key], f"{power['pin']} {key}", (len(result["slews_ns"]),))
+    outputs = {pin for _, q, qn in bits for pin in (q, qn)}
+    missing = sorted(outputs - {arc["output"] for arc in result["arcs"]})
+    if missing:
+        raise LibertyError(f"{cell}: no timing arc to {', '.join(missing)}")
+
+
+def state_names(bit):
+    return f"IQ{bit}", f"IQN{bit}"
+
+
+def sequential_group(result, area, pins, sequential, notes=None):
+    """The cell group of a cell of flip-flops with one clock and an active-low clear, as lines
+
+    Each bit is an ff group of its own with distinct state names, which both OpenSTA and Yosys read.
+    """
+    bits = [tuple(bit) for bit in sequential["bits"]]
+    check_sequential(result, bits)
+    slews, loads = result["slews_ns"], result["loads_pf"]
+    constraint_slews = result["constraint_slews_ns"]
+    clock, clear = sequential["clock"], sequential["clear"]
+    notes = notes or {}
+    leakage = result["leakage_pw"]
+    lines = [f"  cell ({result['cell']}) {{",
+             f"    /* {result['criterion']} */",
+             f"    area : {number(area)};",
+             f"    cell_leakage_power : {number(sum(s['value'] for s in leakage) / len(leakage))};"]
+    for state in leakage:
+        lines += ["    leakage_power () {",
+                  f"      value : {number(state['value'])};",
+                  f'      when : "{minterm(state["when"])}";',
+                  "    }"]
+
+    for number_, (data, q, qn) in enumerate(bits):
+        state, inverse = state_names(number_)
+        lines += [f"    ff ({state},{inverse}) {{",
+                  f'      clocked_on : "{clock}";',
+                  f'      next_state : "{data}";',
+                  f'      clear : "!{clear}";',
+                  "    }"]
+
+    power_by_pin = {entry["pin"]: entry for entry in result["pin_power"]}
+    for pin, kind in pins.items():
+        if kind != "INPUT":
+            continue
+        if pin not in result["capacitance_pf"]:
+            raise LibertyError(f"{result['cell']}: no capacitance for input {pin}")
+        cap = result["capacitance_pf"][pin]
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        if pin == clock:
+            lines.append("      clock : true;")
+        if pin in notes:
+            lines.append(f"      /* {notes[pin]} */")
+        lines += [f"      capacitance : {number((cap['rise'] + cap['fall']) / 2)};",
+                  f"      rise_capacitance : {number(cap['rise'])};",
+                  f"      fall_capacitance : {number(cap['fall'])};",
+                  f"      max_transition : {number(slews[-1])};"]
+        for check in result["constraints"]:
+            if check["pin"] != pin:
+                continue
+            lines += ["      timing () {", f'        related_pin : "{check["related"]}";',
+                      f"        timing_type : {check['type']};"]
+            for key in ("rise_constraint", "fall_constraint"):
+                if key not in check:
+                    continue
+                if check["type"] == "min_pulse_width":
+                    lines += [f"        {key} (pulse_4) {{", f"          index_1 ({row(constraint_slews)});",
+                              f"          values ({row(check[key])});", "        }"]
+                else:
+                    lines += table(key, "constraint_4x4", check[key], constraint_slews, constraint_slews, 8)
+            lines.append("      }")
+        if pin in power_by_pin:
+            lines.append("      internal_power () {")
+            for key in ("rise_power", "fall_power"):
+                if key in power_by_pin[pin]:
+                    lines += [f"        {key} (passive_7) {{", f"          index_1 ({row(slews)});",
+                              f"          values ({row(power_by_pin[pin][key])});", "        }"]
+            lines.append("      }")
+        lines.append("    }")
+
+    states = {}
+    for number_, (_, q, qn) in enumerate(bits):
+        states[q], states[qn] = state_names(number_)
+    for pin, kind in pins.items():
+        if kind != "OUTPUT":
+            continue
+        if pin not in states:
+            raise LibertyError(f"{result['cell']}: output {pin} is not an output of any bit")
+        lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{states[pin]}";',
+                  f"      max_capacitance : {number(loads[-1])};"]
+        arcs = [arc for arc in result["arcs"] if arc["output"] == pin]
+        for arc in arcs:
+            lines += ["      timing () {", f'        related_pin : "{arc["related"]}";',
+                      f"        timing_sense : {arc['sense']};", f"        timing_type : {arc['type']};"]
+            for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                if key in arc:
+                    lines += table(key, "delay_7x7", arc[key], slews, loads, 8)
+            lines.append("      }")
+        for arc in arcs:
+            lines += ["      internal_power () {", f'        related_pin : "{arc["related"]}";']
+            for key in ("rise_power", "fall_power"):
+                if key in arc:
+                    lines += table(key, "energy_7x7", arc[key], slews, loads, 8)
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def library(name, corner, slews, loads, groups, generator, extra_templates=None):
     """A whole library around cell groups"""
     lines = [f"/* {name}: written by {generator}; do not edit */",
              f"library ({name}) {{", HEADER,
@@ -165,7 +325,7 @@ def library(name, corner, slews, loads, groups, generator):
              f"    voltage : {number(corner['vdd'])};",
              "  }",
              f"  default_operating_conditions : {name};"]
-    lines += templates(slews, loads)
+    lines += templates(slews, loads) + (extra_templates or [])
     for group in groups:
         lines += group
     lines.append("}")

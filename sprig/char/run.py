@@ -20,25 +20,26 @@ class CharError(Exception):
     pass
 
 
-def run_ngspice(folder, deck_text, kit_root, limit_s=3600):
+def run_ngspice(folder, deck_text, kit_root, limit_s=3600, stem="run"):
+    """Run deck_text as STEM.sp in folder; a deck other than run.sp writes its data files as STEM*.txt"""
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("*.txt"):
+    for stale in folder.glob("*.txt" if stem == "run" else f"{stem}*.txt"):
         stale.unlink()
-    (folder / "run.sp").write_text(deck_text)
+    (folder / f"{stem}.sp").write_text(deck_text)
     (folder / ".spiceinit").write_text(deck_module.spiceinit(kit_root))
-    with (folder / "run.log").open("w") as log:
+    with (folder / f"{stem}.log").open("w") as log:
         try:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                    env=deck_module.environment(), timeout=limit_s)
+            result = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, env=deck_module.environment(), timeout=limit_s)
         except FileNotFoundError:
             raise CharError("ngspice is not on PATH") from None
         except subprocess.TimeoutExpired:
             raise CharError(f"{folder}: ngspice ran past {limit_s} s") from None
-    text = (folder / "run.log").read_text(errors="replace")
+    text = (folder / f"{stem}.log").read_text(errors="replace")
     match = FATAL.search(text)
     if result.returncode or match:
         reason = match.group(0) if match else f"exit status {result.returncode}"
-        raise CharError(f"{folder / 'run.log'}: ngspice failed ({reason})")
+        raise CharError(f"{folder / f'{stem}.log'}: ngspice failed ({reason})")
 
 
 def read_leakage(path, count):

@@ -1,0 +1,369 @@
+"""Flip-flop characteriser: bisection, pass criterion, worst picks, Liberty and model"""
+
+import copy
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from sprig.char import bisect, liberty, sequential, waves
+from sprig.char.run import CharError
+from sprig.pcells.dfrbp4 import Dfrbp4
+from sprig.views import verilog
+
+VDD = 1.2
+FLOP = sequential.Flop.of(Dfrbp4.NAME, Dfrbp4.PINS, Dfrbp4.SEQUENTIAL)
+
+
+# bisection
+
+def threshold(boundary):
+    """A check that passes at boundary and above"""
+    return lambda wanted: {(index, value): value >= boundary for index, value in wanted}
+
+
+@pytest.mark.parametrize("gap_ps, done", [(2.0, True), (2.01, False)])
+def test_search_converges_at_two_ps(gap_ps, done):
+    search = bisect.Search("setup", 0.0, 1.0, passing=0.1 + gap_ps * 1e-3, failing=0.1)
+    assert search.done == done
+    if done:
+        assert search.result() == pytest.approx(0.102)
+    else:
+        assert search.trials() == [pytest.approx(0.1 + gap_ps * 0.5e-3)]
+        with pytest.raises(bisect.BisectError, match="undecided"):
+            search.result()
+
+
+@pytest.mark.parametrize("boundary", [0.1234, -0.3071, 0.0])
+def test_bisection_lands_within_two_ps_on_the_pass_side(boundary):
+    searches = [bisect.Search("setup", -0.5, 0.5)]
+    value = bisect.run(searches, threshold(boundary))[0]
+    assert boundary <= value <= boundary + bisect.RESOLUTION_NS
+
+
+def test_wrong_bracket_ends_move_the_bracket():
+    searches = [bisect.Search("high", -0.1, 0.1), bisect.Search("low", -0.1, 0.1)]
+    high, low = bisect.run(searches, lambda wanted: {
+        (index, value): value >= (0.7 if index == 0 else -0.9) for index, value in wanted})
+    assert 0.7 <= high <= 0.702
+    assert -0.9 <= low <= -0.898
+    assert searches[0].shifts and searches[1].shifts
+
+
+def test_a_search_that_never_fails_is_an_error():
+    with pytest.raises(bisect.BisectError, match="never fails"):
+        bisect.run([bisect.Search("removal", 0.0, 0.1)], lambda wanted: {key: True for key in wanted})
+
+
+def test_a_search_that_never_passes_is_an_error():
+    with pytest.raises(bisect.BisectError, match="never passes"):
+        bisect.run([bisect.Search("recovery", 0.0, 0.1)], lambda wanted: {key: False for key in wanted})
+
+
+def test_a_pass_below_a_fail_is_an_error():
+    search = bisect.Search("hold", 0.0, 1.0)
+    search.record({0.0: False, 1.0: True})
+    search.record({0.5: True})
+    search.record({0.25: False})
+    with pytest.raises(bisect.BisectError, match="passes at 0.2000 ns but failed at 0.2500 ns"):
+        search.record({0.2: True})
+
+
+def test_a_missing_outcome_is_an_error():
+    with pytest.raises(bisect.BisectError, match="no outcome"):
+        bisect.run([bisect.Search("setup", 0.0, 1.0)], lambda wanted: {})
+
+
+# pass criterion
+
+def edge(at_ns, rising, length_ns=0.02, stop_ns=2.0):
+    time = np.linspace(0, stop_ns * 1e-9, 20001)
+    value = np.clip((time - at_ns * 1e-9) / (length_ns * 1e-9) + 0.5, 0, 1) * VDD
+    return time, value if rising else VDD - value
+
+
+def moving(reference=0.25):
+    return sequential.Check("Q0", True, True, 0.0, reference, -0.1)
+
+
+@pytest.mark.parametrize("delay_ns, passed", [(0.2749, True), (0.2751, False)])
+def test_push_out_just_inside_and_just_past_ten_percent(delay_ns, passed):
+    time, response = edge(0.5 + delay_ns, True)
+    assert sequential.judge(moving(), time, response, 0.5e-9, 2e-9, VDD) == passed
+
+
+def test_output_that_never_moves_fails():
+    time = np.linspace(0, 2e-9, 2001)
+    assert not sequential.judge(moving(), time, np.zeros_like(time), 0.5e-9, 2e-9, VDD)
+
+
+def test_output_that_returns_to_its_old_rail_fails():
+    time, response = edge(0.7, True)
+    response = np.where(time > 1.2e-9, 0.0, response)
+    assert not sequential.judge(moving(), time, response, 0.5e-9, 2e-9, VDD)
+
+
+def test_output_off_its_rail_before_the_edge_is_an_error():
+    time, response = edge(0.3, True)
+    with pytest.raises(CharError, match="before the tested edge"):
+        sequential.judge(moving(), time, response, 0.5e-9, 2e-9, VDD)
+
+
+@pytest.mark.parametrize("glitch, passed", [(0.099, True), (0.101, False)])
+def test_removal_glitch_just_inside_and_just_past_ten_percent(glitch, passed):
+    time = np.linspace(0, 2e-9, 2001)
+    response = np.where((time > 0.8e-9) & (time < 0.9e-9), glitch * VDD, 0.0)
+    check = sequential.Check("Q0", False, False, 0.0, 0.0, -0.1)
+    assert sequential.judge(check, time, response, 0.5e-9, 2e-9, VDD) == passed
+
+
+# worst picks
+
+@pytest.mark.parametrize("delays, chosen", [((0.20, 0.25, 0.22), "b"), ((0.25, 0.20, 0.22), "a"),
+                                            ((0.20, 0.22, 0.25), "c")])
+def test_slowest_sample_in_every_order(delays, chosen):
+    samples = [{"delay": delay, "label": label} for delay, label in zip(delays, "abc")]
+    assert sequential.slowest_sample(samples)["label"] == chosen
+
+
+def test_no_sample_is_an_error():
+    with pytest.raises(CharError):
+        sequential.slowest_sample([])
+
+
+@pytest.mark.parametrize("values", [(0.11, 0.13), (0.13, 0.11)])
+def test_greatest_pulse_in_both_orders(values):
+    assert sequential.greatest(list(values), "pulse") == 0.13
+
+
+@pytest.mark.parametrize("values", [[], [0.1, float("nan")], [None, 0.1]])
+def test_greatest_of_nothing_or_garbage_is_an_error(values):
+    with pytest.raises(CharError):
+        sequential.greatest(values, "pulse")
+
+
+def constraints_stub():
+    stub = sequential.Constraints.__new__(sequential.Constraints)
+    stub.flop = FLOP
+    return stub
+
+
+@pytest.mark.parametrize("failing", ["Q0", "Q3"])
+def test_slowest_bit_decides_a_shared_check(failing):
+    passed = {q: q != failing for _, q, _ in FLOP.bits}
+    target = sequential.Target("recovery (0,0)", ("recovery", 0, 0), 0, 0.0, 1.0)
+    assert not constraints_stub().verdict(target, passed)
+    own = sequential.Target("setup_rise (0,0) bit 1", ("setup_hold", 0, 0), 1, 0.0, 1.0)
+    assert constraints_stub().verdict(own, passed)
+
+
+def test_a_bit_left_unjudged_is_an_error():
+    target = sequential.Target("removal (0,0)", ("removal", 0, 0), 0, 0.0, 1.0)
+    with pytest.raises(CharError, match="not judged"):
+        constraints_stub().verdict(target, {"Q0": True})
+
+
+def test_missing_bisected_value_is_an_error():
+    stub = constraints_stub()
+    stub.targets = [sequential.Target("recovery (0,0)", ("recovery", 0, 0), 0, 0.0, 1.0)]
+    with pytest.raises(CharError, match="no value for recovery"):
+        stub.tables({})
+
+
+# stimulus and runs
+
+def test_narrow_pulse_keeps_its_width_at_half_swing():
+    points = sequential.pwl(0, [(1.0, 1, 0.4), (1.1, 0, 0.4)])
+    times = np.linspace(0, 2, 200001)
+    values = np.interp(times, *zip(*points))
+    high = times[values >= 0.5]
+    assert high[0] == pytest.approx(1.0, abs=1e-4)
+    assert high[-1] == pytest.approx(1.1, abs=1e-4)
+    assert max(values) == pytest.approx(0.625)
+
+
+def test_edges_out_of_order_are_an_error():
+    with pytest.raises(CharError):
+        sequential.pwl(0, [(1.0, 1, 0.1), (0.5, 1, 0.1)])
+
+
+def test_missing_waveforms_of_a_run_fail(tmp_path, monkeypatch):
+    from sprig import draw
+
+    monkeypatch.setattr(sequential, "run_ngspice", lambda *args, **kwargs: None)
+    sim = sequential.Simulator(FLOP, "cells/sp_dfrbp4_1.spice", {"name": "typ", "process": "tt", "vdd": VDD,
+                                                                  "temp": 25}, draw.kit_root(), tmp_path, 0.0234)
+    bench = sequential.leakage_bench(FLOP, "s0", sequential.LEAKAGE_STATES[0], 0.001)
+    with pytest.raises(waves.WaveError, match="no waveforms"):
+        sim.run("leakage", [bench], 10.0, 1.0)
+
+
+def test_table_sequence_moves_q_where_expected():
+    events, stop = sequential.timeline(0.1)
+    moving_events = [event.label for event in events if event.moves]
+    assert moving_events == ["rise_a", "fall", "rise_b", "clear_high", "rise_c", "clear_low"]
+    assert all(later.start >= earlier.until for earlier, later in zip(events, events[1:]))
+    assert stop == events[-1].until
+
+
+@pytest.mark.parametrize("ours, theirs, fine", [(0.236, 0.2475, True), (0.236, 0.2490, False),
+                                                (0.0100, 0.0119, True), (0.0100, 0.0121, False)])
+def test_crosscheck_bound(ours, theirs, fine):
+    if fine:
+        sequential.crosscheck("clock to Q", ours, theirs)
+    else:
+        with pytest.raises(CharError, match="apart"):
+            sequential.crosscheck("clock to Q", ours, theirs)
+
+
+# Liberty and model
+
+def synthetic_result():
+    slews, loads = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], [0.001, 0.0234, 0.039, 0.0648,
+                                                                                  0.108, 0.18, 0.3]
+    checks = [0.0186, 0.51636, 1.263, 2.5074]
+    delay = [[0.2 + 0.1 * i + 3 * load for load in loads] for i in range(7)]
+    grid = [[0.05 * i - 0.02 * j for j in range(4)] for i in range(4)]
+    arcs = []
+    for _, q, qn in FLOP.bits:
+        for pin in (q, qn):
+            arcs.append({"related": "CLK", "output": pin, "type": "rising_edge", "sense": "non_unate",
+                         **{key: delay for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                                                   "rise_power", "fall_power")}})
+        arcs.append({"related": "RESET_B", "output": q, "type": "clear", "sense": "positive_unate",
+                     "cell_fall": delay, "fall_transition": delay, "fall_power": delay})
+        arcs.append({"related": "RESET_B", "output": qn, "type": "preset", "sense": "negative_unate",
+                     "cell_rise": delay, "rise_transition": delay, "rise_power": delay})
+    constraints = []
+    for data, _, _ in FLOP.bits:
+        constraints += [{"pin": data, "related": "CLK", "type": "setup_rising", "rise_constraint": grid,
+                         "fall_constraint": grid},
+                        {"pin": data, "related": "CLK", "type": "hold_rising", "rise_constraint": grid,
+                         "fall_constraint": grid}]
+    constraints += [{"pin": "RESET_B", "related": "CLK", "type": "recovery_rising", "rise_constraint": grid},
+                    {"pin": "RESET_B", "related": "CLK", "type": "removal_rising", "rise_constraint": grid},
+                    {"pin": "CLK", "related": "CLK", "type": "min_pulse_width", "rise_constraint": [0.1] * 4,
+                     "fall_constraint": [0.12] * 4},
+                    {"pin": "RESET_B", "related": "RESET_B", "type": "min_pulse_width",
+                     "fall_constraint": [0.09] * 4}]
+    inputs = [pin for pin, kind in Dfrbp4.PINS.items() if kind == "INPUT"]
+    return {"cell": Dfrbp4.NAME, "corner": {"name": "typ_1p20V_25C", "vdd": 1.2, "temp": 25},
+            "sequential": True, "slews_ns": slews, "loads_pf": loads, "constraint_slews_ns": checks,
+            "criterion": sequential.CRITERION, "arcs": arcs, "constraints": constraints,
+            "pin_power": [{"pin": "CLK", "rise_power": [0.01] * 7, "fall_power": [0.02] * 7}],
+            "capacitance_pf": {pin: {"rise": 0.002, "fall": 0.002} for pin in inputs},
+            "leakage_pw": [{"when": {"CLK": 0, "RESET_B": 0}, "value": 1500.0}]}
+
+
+def write_library(result, tmp_path):
+    group = liberty.sequential_group(result, 267.3, Dfrbp4.PINS, Dfrbp4.SEQUENTIAL)
+    text = liberty.library("sprig_typ_1p20V_25C", result["corner"], result["slews_ns"], result["loads_pf"], [group],
+                           "a test", liberty.sequential_templates(result["slews_ns"], result["constraint_slews_ns"]))
+    path = tmp_path / "flop.lib"
+    path.write_text(text)
+    return path
+
+
+def test_liberty_of_a_flop_reads_back(tmp_path):
+    from liberty.parser import parse_liberty
+
+    path = write_library(synthetic_result(), tmp_path)
+    cell = parse_liberty(path.read_text()).get_group("cell", Dfrbp4.NAME)
+    flops = cell.get_groups("ff")
+    assert len(flops) == 4
+    assert {str(group["next_state"]).strip('"') for group in flops} == {"D0", "D1", "D2", "D3"}
+    q2 = cell.get_group("pin", "Q2")
+    assert str(q2["function"]).strip('"') == "IQ2"
+    kinds = sorted(str(timing["timing_type"]) for timing in q2.get_groups("timing"))
+    assert kinds == ["clear", "rising_edge"]
+    d1 = cell.get_group("pin", "D1")
+    setup = next(t for t in d1.get_groups("timing") if str(t["timing_type"]) == "setup_rising")
+    assert setup.get_group("rise_constraint").get_array("values")[2][1] == pytest.approx(0.08)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda result: result.update(arcs=[arc for arc in result["arcs"] if arc["output"] != "Q_N3"]),
+     "no timing arc to Q_N3"),
+    (lambda result: result["constraints"][0]["rise_constraint"].pop(), "not a 4 by 4 table"),
+    (lambda result: result["constraints"][1]["fall_constraint"].__setitem__(0, [float("nan")] * 4), "not finite"),
+    (lambda result: result.pop("constraints"), "no constraints"),
+])
+def test_damaged_flop_result_fails(damage, message):
+    result = copy.deepcopy(synthetic_result())
+    damage(result)
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.sequential_group(result, 267.3, Dfrbp4.PINS, Dfrbp4.SEQUENTIAL)
+
+
+def test_model_takes_its_checks_from_the_nearest_constraint_slew(tmp_path):
+    paths, checks, (slew, load, check_slew) = verilog.sequential_from_liberty(write_library(synthetic_result(),
+                                                                                            tmp_path), Dfrbp4.NAME)
+    assert (slew, load, check_slew) == (0.0966, 0.0234, 0.0186)
+    assert checks[("D0", "setup_rising")] == (0.0, 0.0)
+    assert checks[("CLK", "min_pulse_width")] == (0.1, 0.12)
+    assert len(paths) == 16
+
+
+def test_model_stores_on_the_clock_and_clears(tmp_path):
+    if not shutil.which("iverilog"):
+        pytest.fail("iverilog is not on PATH")
+    paths, checks, _ = verilog.sequential_from_liberty(write_library(synthetic_result(), tmp_path), Dfrbp4.NAME)
+    model = tmp_path / "model.v"
+    verilog.write_sequential(Dfrbp4.NAME, Dfrbp4.PINS, Dfrbp4.SEQUENTIAL, model, (paths, checks), "a test")
+    bench = tmp_path / "bench.v"
+    bench.write_text("""`timescale 1ns/1ps
+module bench;
+  reg [3:0] d; reg clk, rb;
+  wire [3:0] q, qn;
+  sp_dfrbp4_1 dut (.D0(d[0]), .D1(d[1]), .D2(d[2]), .D3(d[3]), .CLK(clk), .RESET_B(rb),
+                   .Q0(q[0]), .Q1(q[1]), .Q2(q[2]), .Q3(q[3]), .Q_N0(qn[0]), .Q_N1(qn[1]), .Q_N2(qn[2]), .Q_N3(qn[3]));
+  initial begin
+    clk = 0; rb = 0; d = 4'b1010; #5 rb = 1; #5;
+    $display("cleared %b %b", q, qn);
+    clk = 1; #5 $display("stored %b %b", q, qn);
+    clk = 0; d = 4'b0110; #5 $display("held %b %b", q, qn);
+    rb = 0; #5 $display("cleared %b %b", q, qn);
+    $finish;
+  end
+endmodule
+""")
+    compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "bench.vvp"), str(bench), str(model)],
+                              capture_output=True, text=True, timeout=60)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True, timeout=60)
+    assert run.stdout.splitlines()[:4] == ["cleared 0000 1111", "stored 1010 0101", "held 1010 0101",
+                                           "cleared 0000 1111"], run.stdout
+
+
+def test_netlist_defaults_to_the_extracted_one_and_takes_a_pattern():
+    from pathlib import Path
+
+    from sprig.cli import netlist_path
+
+    assert netlist_path("", "sp_dfrbp4_1", "build") == Path("build/extracted/sp_dfrbp4_1.spice")
+    assert netlist_path("cells/{cell}.spice", "sp_dfrbp4_1", "build") == Path("cells/sp_dfrbp4_1.spice")
+
+
+def test_an_earlier_result_that_is_missing_or_garbled_fails(tmp_path):
+    from sprig.cli import earlier_values
+
+    corner = {"name": "typ_1p20V_25C"}
+    pattern = str(tmp_path / "{cell}" / "{corner}.json")
+    with pytest.raises(CharError, match="no earlier result"):
+        earlier_values(pattern, "sp_dfrbp4_1", corner)
+    (tmp_path / "sp_dfrbp4_1").mkdir()
+    (tmp_path / "sp_dfrbp4_1" / "typ_1p20V_25C.json").write_text('{"cell": "sp_dfrbp4_1"}')
+    with pytest.raises(CharError, match="no bisected values"):
+        earlier_values(pattern, "sp_dfrbp4_1", corner)
+    assert earlier_values("", "sp_dfrbp4_1", corner) is None
+
+
+def test_a_start_without_every_search_fails():
+    stub = constraints_stub()
+    stub.targets = [sequential.Target("recovery (0,0)", ("recovery", 0, 0), 0, 0.0, 1.0),
+                    sequential.Target("removal (0,0)", ("removal", 0, 0), 0, 0.0, 1.0)]
+    with pytest.raises(CharError, match="no removal"):
+        stub._start_from({"recovery (0,0)": 0.1})
+    stub._start_from({"recovery (0,0)": 0.1, "removal (0,0)": -0.2})
+    assert stub.targets[1].low == pytest.approx(-0.2 - 0.01 - 0.01)
