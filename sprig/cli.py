@@ -119,12 +119,12 @@ def earlier_values(pattern, name, corner):
         return None
     path = Path(pattern.replace("{cell}", name).replace("{corner}", corner["name"]))
     try:
-        found = json.loads(path.read_text())["bisected_ns"]
+        result = json.loads(path.read_text())
+        return result["bisected_ns"], max(result["reference_ns"]["rise"][0])
     except OSError:
         raise char_run.CharError(f"{path}: no earlier result to start from") from None
-    except (ValueError, KeyError, TypeError):
+    except (ValueError, KeyError, TypeError, IndexError):
         raise char_run.CharError(f"{path}: holds no bisected values") from None
-    return found
 
 
 def characterise_one(name, corner, out, netlist_pattern=None, start_pattern=None):

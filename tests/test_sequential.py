@@ -361,9 +361,34 @@ def test_an_earlier_result_that_is_missing_or_garbled_fails(tmp_path):
 
 def test_a_start_without_every_search_fails():
     stub = constraints_stub()
+    stub.reference = {"rise": [[0.3, 0.3, 0.3, 0.3]]}
     stub.targets = [sequential.Target("recovery (0,0)", ("recovery", 0, 0), 0, 0.0, 1.0),
                     sequential.Target("removal (0,0)", ("removal", 0, 0), 0, 0.0, 1.0)]
     with pytest.raises(CharError, match="no removal"):
-        stub._start_from({"recovery (0,0)": 0.1})
-    stub._start_from({"recovery (0,0)": 0.1, "removal (0,0)": -0.2})
-    assert stub.targets[1].low == pytest.approx(-0.2 - 0.01 - 0.01)
+        stub._start_from({"recovery (0,0)": 0.1}, 0.3)
+    stub._start_from({"recovery (0,0)": 0.1, "removal (0,0)": -0.2}, 0.2)
+    assert stub.targets[1].low == pytest.approx(-0.3 - 0.01 - 0.05 * 0.3)
+
+
+def test_removal_drives_only_its_active_bit_and_recovery_every_bit():
+    reference = {q: (0.3, 0.3) for _, q, _ in FLOP.bits}
+    removal = sequential.recovery_plan(FLOP, "removal", -0.1, 0.1, 0.1, reference, active=2)
+    assert [removal.inputs[pin][0] for pin in FLOP.data] == [0, 0, 1, 0]
+    assert not any(check.moves for check in removal.checks)
+    recovery = sequential.recovery_plan(FLOP, "recovery", 0.1, 0.1, 0.1, reference, active=2)
+    assert [recovery.inputs[pin][0] for pin in FLOP.data] == [1, 1, 1, 1]
+    assert all(check.moves and check.high for check in recovery.checks)
+
+
+def test_data_pin_power_is_split_by_state(tmp_path):
+    from liberty.parser import parse_liberty
+
+    result = synthetic_result()
+    result["pin_power"] += [{"pin": "D0", "when": when, "rise_power": [0.001] * 7, "fall_power": [0.002] * 7}
+                            for when in ("!CLK&RESET_B", "CLK&RESET_B", "!RESET_B")]
+    result["capacitance_pf"]["D0"].update(rise_range=[0.001, 0.0017], fall_range=[0.001, 0.0017])
+    cell = parse_liberty(write_library(result, tmp_path).read_text()).get_group("cell", Dfrbp4.NAME)
+    d0 = cell.get_group("pin", "D0")
+    assert sorted(str(group["when"]).strip('"') for group in d0.get_groups("internal_power")) == [
+        "!CLK&RESET_B", "!RESET_B", "CLK&RESET_B"]
+    assert "rise_capacitance_range (0.001, 0.0017);" in write_library(result, tmp_path).read_text()

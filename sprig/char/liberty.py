@@ -244,7 +244,9 @@ def sequential_group(result, area, pins, sequential, notes=None):
                   f'      clear : "!{clear}";',
                   "    }"]
 
-    power_by_pin = {entry["pin"]: entry for entry in result["pin_power"]}
+    power_by_pin = {}
+    for entry in result["pin_power"]:
+        power_by_pin.setdefault(entry["pin"], []).append(entry)
     for pin, kind in pins.items():
         if kind != "INPUT":
             continue
@@ -257,9 +259,13 @@ def sequential_group(result, area, pins, sequential, notes=None):
         if pin in notes:
             lines.append(f"      /* {notes[pin]} */")
         lines += [f"      capacitance : {number((cap['rise'] + cap['fall']) / 2)};",
-                  f"      rise_capacitance : {number(cap['rise'])};",
-                  f"      fall_capacitance : {number(cap['fall'])};",
-                  f"      max_transition : {number(slews[-1])};"]
+                  f"      rise_capacitance : {number(cap['rise'])};"]
+        if "rise_range" in cap:
+            lines.append(f"      rise_capacitance_range ({number(cap['rise_range'][0])}, {number(cap['rise_range'][1])});")
+        lines.append(f"      fall_capacitance : {number(cap['fall'])};")
+        if "fall_range" in cap:
+            lines.append(f"      fall_capacitance_range ({number(cap['fall_range'][0])}, {number(cap['fall_range'][1])});")
+        lines.append(f"      max_transition : {number(slews[-1])};")
         for check in result["constraints"]:
             if check["pin"] != pin:
                 continue
@@ -274,12 +280,14 @@ def sequential_group(result, area, pins, sequential, notes=None):
                 else:
                     lines += table(key, "constraint_4x4", check[key], constraint_slews, constraint_slews, 8)
             lines.append("      }")
-        if pin in power_by_pin:
+        for entry in power_by_pin.get(pin, []):
             lines.append("      internal_power () {")
+            if entry.get("when"):
+                lines.append(f'        when : "{entry["when"]}";')
             for key in ("rise_power", "fall_power"):
-                if key in power_by_pin[pin]:
+                if key in entry:
                     lines += [f"        {key} (passive_7) {{", f"          index_1 ({row(slews)});",
-                              f"          values ({row(power_by_pin[pin][key])});", "        }"]
+                              f"          values ({row(entry[key])});", "        }"]
             lines.append("      }")
         lines.append("    }")
 

@@ -29,10 +29,10 @@ QUIET_SETTLE_NS = 1.5
 # Use gear integration with a looser truncation error than the combinational decks. The tables also need a
 # charge tolerance below the default 10 fC: a 1 fF load holds only 1.2 fC, so the default let the step pass over
 # a whole output edge and moved its delay by up to 20 ps. With it they stay within 3 ps of a tenfold finer run.
-# The constraint benches load every output with the second load of the grid, which the default resolves, and
-# take half the iterations without it.
+# The constraint benches need it as much: without it a latch node of 2 fF races on large steps, and a hold time
+# came out 40 ps short.
 TABLE_OPTIONS = "method=gear trtol=1 chgtol=1e-15 reltol=1e-3 klu"
-CHECK_OPTIONS = "method=gear trtol=1 reltol=1e-3 klu"
+CHECK_OPTIONS = TABLE_OPTIONS
 
 # largest transient steps, in ns
 TABLE_STEP_NS = 0.5
@@ -265,16 +265,25 @@ SEQUENCE = [
     ("clock_fall_c", "clock", 0, False),
     ("data_rise", "data", 1, False),
     ("rise_b", "clock", 1, True),
+    ("data_fall_high", "data", 0, False),
+    ("data_rise_high", "data", 1, False),
     ("clear_high", "clear", 0, True),
     ("release_high", "clear", 1, False),
     ("clock_fall_d", "clock", 0, False),
     ("rise_c", "clock", 1, True),
     ("clock_fall_e", "clock", 0, False),
     ("clear_low", "clear", 0, True),
+    ("data_fall_clear", "data", 0, False),
+    ("data_rise_clear", "data", 1, False),
 ]
 INITIAL = {"clock": 0, "clear": 0, "data": 1}
 RISES = ("rise_a", "rise_b", "rise_c")
 CLEARS = ("clear_high", "clear_low")
+# clock falls that leave the master latch as it was, since D equals the stored level
+HELD_FALLS = ("clock_fall_a", "clock_fall_b", "clock_fall_c", "clock_fall_e")
+# data edges in each state of the other inputs, as Liberty's when
+DATA_STATES = {"!CLK&RESET_B": ("data_rise", "data_fall"), "CLK&RESET_B": ("data_rise_high", "data_fall_high"),
+               "!RESET_B": ("data_rise_clear", "data_fall_clear")}
 
 def timeline(ramp_ns):
     """Events of the table sequence at one ramp, and the stop time"""
@@ -474,33 +483,55 @@ def arc_tables(flop, runs, loads, vdd):
 
 def pin_tables(flop, runs, vdd):
     """Energy of input edges that move no output, at the smallest load, and the input capacitances"""
-    power = {flop.clock: {"rise_power": [], "fall_power": []}, flop.clear: {"rise_power": []}}
-    power.update({pin: {"rise_power": [], "fall_power": []} for pin in flop.data})
+    power = [{"pin": flop.clock, "rise_power": [], "fall_power": []}, {"pin": flop.clear, "rise_power": []}]
+    for when in DATA_STATES:
+        power += [{"pin": pin, "when": when.replace("CLK", flop.clock).replace("RESET_B", flop.clear),
+                   "rise_power": [], "fall_power": []} for pin in flop.data]
     count = len(flop.bits)
     for run in runs:
         energy = run["benches"]["l0"]["energy"]
-        clock_falls = [energy[label] for label in energy if label.startswith("clock_fall")]
-        power[flop.clock]["rise_power"].append(energy["clock_rise"] * 1e12)
-        power[flop.clock]["fall_power"].append(greatest(clock_falls, f"{flop.clock} fall energy") * 1e12)
-        power[flop.clear]["rise_power"].append(
-            greatest([energy["release"], energy["release_high"]], f"{flop.clear} rise energy") * 1e12)
-        for pin in flop.data:
-            power[pin]["rise_power"].append(energy["data_rise"] / count * 1e12)
-            power[pin]["fall_power"].append(energy["data_fall"] / count * 1e12)
+        for entry in power:
+            pin, when = entry["pin"], entry.get("when")
+            if pin == flop.clock:
+                entry["rise_power"].append(energy["clock_rise"] * 1e12)
+                entry["fall_power"].append(greatest([energy[label] for label in HELD_FALLS],
+                                                    f"{pin} fall energy") * 1e12)
+            elif pin == flop.clear:
+                entry["rise_power"].append(
+                    greatest([energy["release"], energy["release_high"]], f"{pin} rise energy") * 1e12)
+            else:
+                # every data pin moved at once, so each takes a share
+                rise, fall = next(labels for key, labels in DATA_STATES.items()
+                                  if key.replace("CLK", flop.clock).replace("RESET_B", flop.clear) == when)
+                entry["rise_power"].append(energy[rise] / count * 1e12)
+                entry["fall_power"].append(energy[fall] / count * 1e12)
 
-    # charge over swing at the smallest load and the second slew, the largest over the pin's edges
+    # Charge over swing at the smallest load and the second slew, the largest over the pin's edges while the
+    # clear is released, and the range over all of them. A data pin takes less while the clear holds, because
+    # its gate then moves no node.
     run = runs[1] if len(runs) > 1 else runs[0]
     charges = run["benches"]["l0"]["charges"]
+    levels = {event.label: event for event in run["events"]}
+    released = set()
+    clear_level = INITIAL["clear"]
+    for event in run["events"]:
+        if event.pin == "clear":
+            clear_level = event.level
+        elif clear_level:
+            released.add(event.label)
     capacitance = {}
     for pin in flop.inputs:
-        rises = [charge / vdd * 1e12 for (name, label), charge in charges.items() if name == pin
-                 and next(e for e in run["events"] if e.label == label).level == 1]
-        falls = [-charge / vdd * 1e12 for (name, label), charge in charges.items() if name == pin
-                 and next(e for e in run["events"] if e.label == label).level == 0]
-        capacitance[pin] = {"rise": round(greatest(rises, f"{pin} rise charge"), 6),
-                            "fall": round(greatest(falls, f"{pin} fall charge"), 6)}
-    pins = [{"pin": pin, **{key: [round(v, 6) for v in values] for key, values in tables.items()}}
-            for pin, tables in power.items()]
+        found = {}
+        for level, key, sign in ((1, "rise", 1), (0, "fall", -1)):
+            values = [(sign * charge / vdd * 1e12, label) for (name, label), charge in charges.items()
+                      if name == pin and levels[label].level == level]
+            chosen = [value for value, label in values if pin == flop.clear or label in released]
+            found[key] = round(greatest(chosen, f"{pin} {key} charge"), 6)
+            everything = [value for value, _ in values]
+            found[f"{key}_range"] = [round(min(everything), 6), round(greatest(everything, pin), 6)]
+        capacitance[pin] = found
+    pins = [{key: [round(v, 6) for v in value] if isinstance(value, list) else value for key, value in entry.items()}
+            for entry in power]
     return pins, capacitance
 
 
@@ -578,10 +609,16 @@ def setup_hold_plan(flop, kinds, values, data_ramp, clock_ramp, reference, least
     return Plan(inputs, checks, release - RELEASE_NS / 2, tail + MARGIN_NS, period)
 
 
-def recovery_plan(flop, kind, value, clear_ramp, clock_ramp, reference):
-    """Every bit holds D high while RESET_B rises before (recovery) or after (removal) the clock edge"""
+def recovery_plan(flop, kind, value, clear_ramp, clock_ramp, reference, active=0):
+    """RESET_B rises before (recovery) or after (removal) the clock edge, with D high
+
+    A recovery holds D high on every bit, and a removal on the active bit alone. These are the slowest side
+    states: the other bits' data nodes, falling as RESET_B rises, delay the internal clock a little, which
+    helps a removal and hinders a recovery.
+    """
     inputs = {flop.clock: (0, [(0.0, 1, clock_ramp)])}
-    inputs.update({pin: (1, []) for pin in flop.data})
+    for number, pin in enumerate(flop.data):
+        inputs[pin] = (1 if kind == "recovery" or number == active else 0, [])
     slowest = max(reference[q][0] for _, q, _ in flop.bits)
     if kind == "recovery":
         edge = -value
@@ -678,14 +715,19 @@ class Constraints:
         self.steps = 0
         self._plan_targets()
         if start:
-            self._start_from(start)
+            self._start_from(*start)
 
-    def _start_from(self, start):
-        """Start each search around the value of an earlier run, such as one on the schematic"""
+    def _start_from(self, values, unit):
+        """Start each search around the value of an earlier run, such as one on the schematic
+
+        The values scale with the clock-to-Q delay at the smallest slew, unit in the earlier run, so that a
+        typical run can start a slow one.
+        """
+        scale = max(max(row) for row in self.reference["rise"][:1]) / unit
         for target in self.targets:
-            if target.name not in start:
+            if target.name not in values:
                 raise CharError(f"the earlier result has no {target.name}")
-            value = float(start[target.name])
+            value = float(values[target.name]) * scale
             half = START_HALF_NS + START_SHARE * abs(value)
             target.low, target.high = value - half, value + half
 
@@ -736,7 +778,8 @@ class Constraints:
                                    least)
         if kind in ("recovery", "removal"):
             _, i, j = group
-            return recovery_plan(flop, kind, values[0], self.ramps[i], self.ramps[j], self._bit_reference(j))
+            return recovery_plan(flop, kind, values[0], self.ramps[i], self.ramps[j], self._bit_reference(j),
+                                 (i + j) % len(flop.bits))
         _, i = group
         reference = {q: {key: self.reference[key][i][b] for key in ("rise", "clear_low", "clear_high")}
                      for b, (_, q, _) in enumerate(flop.bits)}
@@ -871,7 +914,7 @@ def characterise(cell, pins, sequential, netlist, corner, grid, kit_root, folder
     """
     flop = Flop.of(cell, pins, sequential)
     folder = Path(folder)
-    sim = Simulator(flop, netlist, corner, kit_root, folder, grid["loads_pf"][1])
+    sim = Simulator(flop, netlist, corner, kit_root, folder, grid["loads_pf"][0])
     vdd = sim.vdd
     slews, loads, checks = grid["slews_ns"], grid["loads_pf"], grid["constraint_slews_ns"]
     name = f"{cell} at {corner['name']}"
