@@ -215,7 +215,6 @@ class Simulator:
         self.vdd = float(corner["vdd"])
         self.kit_root = Path(kit_root)
         self.folder = Path(folder)
-        self.runs = 0
 
     def deck(self, stem, benches, stop_ns, step_ns, options):
         corner = self.corner
@@ -234,7 +233,6 @@ class Simulator:
     def run(self, stem, benches, stop_ns, step_ns, options=TABLE_OPTIONS):
         text, columns = self.deck(stem, benches, stop_ns, step_ns, options)
         run_ngspice(self.folder, text, self.kit_root, stem=stem)
-        self.runs += 1
         return waves.read(self.folder / f"{stem}.txt", columns)
 
 
