@@ -392,3 +392,239 @@ def test_data_pin_power_is_split_by_state(tmp_path):
     assert sorted(str(group["when"]).strip('"') for group in d0.get_groups("internal_power")) == [
         "!CLK&RESET_B", "!RESET_B", "CLK&RESET_B"]
     assert "rise_capacitance_range (0.001, 0.0017);" in write_library(result, tmp_path).read_text()
+
+
+# seeds from a Liberty of the same corner
+
+CHECK_SLEWS = [0.0186, 0.51636, 1.263, 2.5074]
+SEEDED_TYPES = {("setup_rising", "rise_constraint"): 0.1, ("setup_rising", "fall_constraint"): 0.2,
+                ("hold_rising", "rise_constraint"): -0.1, ("hold_rising", "fall_constraint"): -0.2,
+                ("recovery_rising", "rise_constraint"): 0.3, ("removal_rising", "rise_constraint"): -0.3}
+
+
+def seeded_result():
+    """The synthetic result with a table of its own for every constraint"""
+    result = synthetic_result()
+    for check in result["constraints"]:
+        for key in ("rise_constraint", "fall_constraint"):
+            if key not in check:
+                continue
+            if check["type"] == "min_pulse_width":
+                base = {("CLK", "rise_constraint"): 0.11, ("CLK", "fall_constraint"): 0.12}.get((check["pin"], key),
+                                                                                                0.09)
+                check[key] = [round(base + 0.1 * i, 6) for i in range(4)]
+            else:
+                base = SEEDED_TYPES[(check["type"], key)]
+                check[key] = [[round(base + 0.01 * i + 0.001 * j, 6) for j in range(4)] for i in range(4)]
+    return result
+
+
+def planned_stub():
+    """Constraints with their targets planned, and no simulator"""
+    stub = constraints_stub()
+    stub.slews = CHECK_SLEWS
+    stub.ramps = [sequential.ramp(slew) for slew in CHECK_SLEWS]
+    stub.reference = {"rise": [[0.3] * 4 for _ in CHECK_SLEWS]}
+    stub.targets = []
+    stub.steps = 0
+    stub.log = lambda text: print(text)
+    stub._plan_targets()
+    return stub
+
+
+def stub_run(stub, boundaries, calls=None):
+    """Bisect the stub's targets against a check that passes at and above each boundary"""
+    def simulate(searches, wanted):
+        stub.steps += 1
+        outcomes = {(index, value): value >= boundaries[stub.targets[index].name] for index, value in wanted}
+        if calls is not None:
+            calls.append(sorted(outcomes.items()))
+        return outcomes
+
+    stub.simulate = simulate
+    return stub.run()
+
+
+def liberty_text(stub, found, tmp_path, name="flop.lib"):
+    result = synthetic_result()
+    result["constraints"] = stub.tables(found)
+    path = write_library(result, tmp_path)
+    return path.rename(tmp_path / name)
+
+
+def seeds_from(path):
+    return sequential.seeds_of(FLOP, sequential.read_constraints(path, Dfrbp4.NAME, CHECK_SLEWS), len(CHECK_SLEWS))
+
+
+def test_seeds_come_from_the_constraint_tables_of_a_liberty(tmp_path):
+    seeds = seeds_from(write_library(seeded_result(), tmp_path))
+    assert seeds["setup_rise (2,1) bit 1"] == pytest.approx(0.121)
+    assert seeds["setup_fall (0,3) bit 2"] == pytest.approx(0.203)
+    assert seeds["hold_rise (1,1) bit 0"] == pytest.approx(-0.089)
+    assert seeds["hold_fall (3,0) bit 3"] == pytest.approx(-0.17)
+    assert seeds["recovery (3,2)"] == pytest.approx(0.332)
+    assert seeds["removal (1,0)"] == pytest.approx(-0.29)
+    assert seeds["clock_high pulse (1)"] == pytest.approx(0.21)
+    assert seeds["clock_low pulse (2)"] == pytest.approx(0.32)
+    assert seeds["clear_low pulse (3)"] == seeds["clear_high pulse (3)"] == pytest.approx(0.39)
+    names = [target.name for target in planned_stub().targets]
+    assert len(names) == 112
+    assert all(name in seeds for name in names)
+
+
+def test_a_seed_that_still_holds_ends_in_one_step_on_itself(tmp_path):
+    stub = planned_stub()
+    seeds = seeds_from(write_library(seeded_result(), tmp_path))
+    stub._seed_from(seeds)
+    assert all(target.high - target.low == pytest.approx(bisect.RESOLUTION_NS) for target in stub.targets)
+    calls = []
+    found = stub_run(stub, {target.name: seeds[target.name] - 0.0007 for target in stub.targets}, calls)
+    assert len(calls) == 1
+    assert all(found[name] == seeds[name] for name in found)
+
+
+@pytest.mark.parametrize("offset_ns", [0.031, 0.0021, -0.0027, -0.183, 1.5, -1.2])
+def test_a_wrong_seed_moves_its_bracket_and_still_proves_both_ends(tmp_path, offset_ns):
+    stub = planned_stub()
+    seeds = seeds_from(write_library(seeded_result(), tmp_path))
+    stub._seed_from(seeds)
+    boundaries = {target.name: seeds[target.name] - 0.0007 for target in stub.targets}
+    wrong = "setup_fall (1,2) bit 2"
+    boundaries[wrong] += offset_ns
+    calls = []
+    found = stub_run(stub, boundaries, calls)
+    tried = [(value, passed) for call in calls for (index, value), passed in call
+             if stub.targets[index].name == wrong]
+    assert boundaries[wrong] <= found[wrong] <= boundaries[wrong] + bisect.RESOLUTION_NS
+    assert (found[wrong], True) in tried
+    assert any(not passed and found[wrong] - value <= bisect.RESOLUTION_NS + 1e-12 for value, passed in tried)
+    assert len(calls) > 1
+    assert all(found[name] == seeds[name] for name in found if name != wrong)
+
+
+def test_a_seed_beyond_every_move_is_an_error(tmp_path):
+    stub = planned_stub()
+    seeds = seeds_from(write_library(seeded_result(), tmp_path))
+    stub._seed_from(seeds)
+    boundaries = {target.name: seeds[target.name] - 0.0007 for target in stub.targets}
+    boundaries["removal (2,2)"] += 3.0
+    with pytest.raises(bisect.BisectError, match="removal \\(2,2\\): never passes"):
+        stub_run(stub, boundaries)
+
+
+def cold_boundaries(stub):
+    """Boundaries inside or near each first guess, the lesser clear pulse well below the greater"""
+    boundaries = {target.name: (target.low + target.high) / 2 + 0.0123 for target in stub.targets}
+    for i in range(len(CHECK_SLEWS)):
+        boundaries[f"clear_low pulse ({i})"] = boundaries[f"clear_high pulse ({i})"] - 0.05 - 0.04 * i
+    return boundaries
+
+
+def test_a_run_seeded_from_its_own_liberty_writes_the_same_liberty(tmp_path):
+    cold = planned_stub()
+    boundaries = cold_boundaries(cold)
+    first = liberty_text(cold, stub_run(cold, boundaries), tmp_path, "first.lib")
+
+    seeded = planned_stub()
+    seeded._seed_from(seeds_from(first))
+    calls = []
+    second = liberty_text(seeded, stub_run(seeded, boundaries, calls), tmp_path, "second.lib")
+    assert second.read_text() == first.read_text()
+    # only the lesser clear pulses, which the Liberty does not hold, take more than one step
+    late = {seeded.targets[index].name for call in calls[1:] for (index, _), _ in call}
+    assert late == {f"clear_low pulse ({i})" for i in range(len(CHECK_SLEWS))}
+
+
+def test_two_runs_from_the_same_seeds_try_the_same_values(tmp_path):
+    seeds = seeds_from(write_library(seeded_result(), tmp_path))
+    trials = []
+    for _ in range(2):
+        stub = planned_stub()
+        stub._seed_from(seeds)
+        boundaries = {target.name: seeds[target.name] + 0.013 * (index % 3 - 1)
+                      for index, target in enumerate(stub.targets)}
+        calls = []
+        found = stub_run(stub, boundaries, calls)
+        trials.append((calls, found))
+    assert trials[0] == trials[1]
+
+
+def start_of(tmp_path, text=None, pattern="", cold=False):
+    from sprig.cli import flop_start
+
+    committed = tmp_path / "committed.lib"
+    if text is not None:
+        committed.write_text(text)
+    return flop_start(pattern, cold, Dfrbp4.NAME, {"name": "typ_1p20V_25C"}, FLOP, CHECK_SLEWS, committed)
+
+
+def test_the_committed_liberty_seeds_the_searches(tmp_path):
+    text = write_library(seeded_result(), tmp_path).read_text()
+    start = start_of(tmp_path, text)
+    assert start.seeds["recovery (3,2)"] == pytest.approx(0.332)
+    assert start.earlier is None
+    assert "committed.lib" in start.source
+    assert start_of(tmp_path, text, cold=True).seeds is None
+
+
+def test_a_liberty_without_the_cell_starts_cold(tmp_path):
+    text = write_library(seeded_result(), tmp_path).read_text().replace(f"cell ({Dfrbp4.NAME})", "cell (sp_other_1)")
+    start = start_of(tmp_path, text)
+    assert start.seeds is None and start.earlier is None
+    assert f"holds no {Dfrbp4.NAME}" in start.source
+    missing = start_of(tmp_path / "nowhere")
+    assert missing.seeds is None and "there is no" in missing.source
+
+
+def test_a_start_liberty_without_the_cell_fails(tmp_path):
+    path = tmp_path / "other.lib"
+    path.write_text(write_library(seeded_result(), tmp_path).read_text().replace(f"cell ({Dfrbp4.NAME})",
+                                                                                 "cell (sp_other_1)"))
+    with pytest.raises(CharError, match="holds no"):
+        start_of(tmp_path, pattern=str(path))
+    with pytest.raises(CharError, match="cannot read"):
+        start_of(tmp_path, pattern=str(tmp_path / "none.lib"))
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text[:len(text) // 2], "cannot parse"),
+    (lambda text: text.replace("timing_type : removal_rising;", "timing_type : removal_falling;"),
+     "no rise_constraint of removal_rising on RESET_B"),
+    (lambda text: text.replace('index_1 ("0.0186, 0.51636, 1.263, 2.5074")',
+                               'index_1 ("0.0186, 0.5, 1.263, 2.5074")'), "not at the constraint slews"),
+    (lambda text: text.replace('"0.09, 0.19, 0.29, 0.39"', '"0.09, 0.19, 0.29"'), "is 1 by 3, not 1 by 4"),
+    (lambda text: text.replace("0.121, 0.122", "0.121, nan"), "not finite"),
+])
+def test_a_garbled_liberty_fails(tmp_path, damage, message):
+    text = write_library(seeded_result(), tmp_path).read_text()
+    garbled = damage(text)
+    assert garbled != text
+    with pytest.raises(CharError, match=message):
+        start_of(tmp_path, garbled)
+    path = tmp_path / "start.lib"
+    path.write_text(garbled)
+    with pytest.raises(CharError, match=message):
+        start_of(tmp_path, pattern=str(path))
+
+
+def test_char_hands_the_committed_seeds_to_the_characteriser(tmp_path, monkeypatch, capsys):
+    from sprig import cli, template
+
+    class Stop(Exception):
+        pass
+
+    seen = {}
+
+    def stub(*args, start=None, **kwargs):
+        seen["start"] = start
+        raise Stop
+
+    corner = cli.corners("typ", template.load())[0]
+    (tmp_path / "lib").mkdir()
+    write_library(seeded_result(), tmp_path).rename(tmp_path / "lib" / f"sprig_{corner['name']}.lib")
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    monkeypatch.setattr(cli.char_sequential, "characterise", stub)
+    with pytest.raises(Stop):
+        cli.characterise_one(Dfrbp4.NAME, corner, str(tmp_path / "build"))
+    assert seen["start"].seeds["removal (2,3)"] == pytest.approx(-0.277)
+    assert f"constraints will start from {tmp_path}/lib/sprig_{corner['name']}.lib" in capsys.readouterr().out

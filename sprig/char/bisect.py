@@ -28,6 +28,7 @@ class Search:
     failing: float | None = None
     shifts: int = 0
     steps: int = 0
+    limit: int = SHIFTS
     history: list = field(default_factory=list)
 
     @property
@@ -75,7 +76,7 @@ class Search:
 
     def _shift(self, reason):
         self.shifts += 1
-        if self.shifts > SHIFTS:
+        if self.shifts > self.limit:
             tried = ", ".join(f"{value:.4f}" for value, _ in self.history)
             raise BisectError(f"{self.name}: {reason} (tried {tried} ns)")
 

@@ -10,6 +10,7 @@ import numpy as np
 from sprig.char import bisect
 from sprig.char import deck as deck_module
 from sprig.char import waves
+from sprig.char.liberty import number
 from sprig.char.run import CharError, run_ngspice
 
 # A constraint holds where the output's delay is pushed out by at most PUSH_OUT of its delay with ample
@@ -85,6 +86,25 @@ GUESS_SPREAD = 0.02
 # half-width of the first interval around the value of an earlier run: this part of it, and this much more
 START_SHARE = 0.05
 START_HALF_NS = 0.01
+
+# A search seeded from a Liberty starts on the bracket of one resolution below the seed. Because that bracket is
+# so narrow, it may move more often than a guessed one: nine moves reach 2 ns, as far as four moves of a guess.
+SEED_WIDTH_NS = bisect.RESOLUTION_NS
+SEED_SHIFTS = 9
+
+# the search kinds that each constraint table seeds, as (timing type, table)
+SEED_TABLES = {
+    "setup_rise": ("setup_rising", "rise_constraint"),
+    "setup_fall": ("setup_rising", "fall_constraint"),
+    "hold_rise": ("hold_rising", "rise_constraint"),
+    "hold_fall": ("hold_rising", "fall_constraint"),
+    "recovery": ("recovery_rising", "rise_constraint"),
+    "removal": ("removal_rising", "rise_constraint"),
+    "clock_high": ("min_pulse_width", "rise_constraint"),
+    "clock_low": ("min_pulse_width", "fall_constraint"),
+    "clear_low": ("min_pulse_width", "fall_constraint"),
+    "clear_high": ("min_pulse_width", "fall_constraint"),
+}
 
 
 def ramp(slew_ns):
@@ -697,6 +717,125 @@ class Target:
     slot: int
     low: float
     high: float
+    shifts: int = bisect.SHIFTS
+
+
+@dataclass
+class Start:
+    """Where the constraint searches begin, and from what"""
+    source: str
+    # bisected values of an earlier run, and its clock-to-Q delay at the smallest slew to scale them by
+    earlier: tuple | None = None
+    # values of a Liberty of the same corner, each the passing end of its search's first bracket
+    seeds: dict | None = None
+
+
+def unquoted(value):
+    return str(value).strip('"') if value is not None else None
+
+
+def read_constraints(path, cell, constraint_slews):
+    """Constraint tables of a cell in a Liberty file, in the form that Constraints.tables gives
+
+    Gives None where the library has no such cell. A file that cannot be read, or a table that is missing,
+    not finite or on another index, is an error.
+    """
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CharError(f"{path}: cannot read the Liberty ({error.strerror})") from None
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise CharError(f"{path}: cannot parse ({str(error).splitlines()[0] if str(error) else error!r})") from None
+    groups = [group for group in library.get_groups("cell") if group.args and unquoted(group.args[0]) == cell]
+    if not groups:
+        return None
+    if len(groups) > 1:
+        raise CharError(f"{path}: {cell} is there {len(groups)} times")
+
+    found = []
+    for pin in groups[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            kind = unquoted(timing.get("timing_type"))
+            if kind not in {timing_type for timing_type, _ in SEED_TABLES.values()}:
+                continue
+            check = {"pin": unquoted(pin.args[0]), "related": unquoted(timing.get("related_pin")), "type": kind}
+            for key in ("rise_constraint", "fall_constraint"):
+                tables = timing.get_groups(key)
+                if tables:
+                    check[key] = constraint_values(path, f"{cell} {check['pin']} {kind} {key}", tables,
+                                                   constraint_slews, kind == "min_pulse_width")
+            found.append(check)
+    return found
+
+
+def constraint_values(path, what, tables, constraint_slews, pulse):
+    """Values of one constraint table, checked against the constraint slews"""
+    if len(tables) > 1:
+        raise CharError(f"{path}: {what} is there {len(tables)} times")
+    table = tables[0]
+    count = len(constraint_slews)
+    try:
+        indices = [np.asarray(table.get_array(key), dtype=float).ravel()
+                   for key in (("index_1",) if pulse else ("index_1", "index_2"))]
+        values = np.asarray(table.get_array("values"), dtype=float)
+    except Exception as error:
+        raise CharError(f"{path}: {what} cannot be read ({error})") from None
+    for index in indices:
+        if index.shape != (count,) or not np.allclose(index, constraint_slews, rtol=1e-5, atol=0.0):
+            raise CharError(f"{path}: {what} is indexed at {index.tolist()} ns, not at the constraint slews "
+                            f"{list(constraint_slews)} ns")
+    shape = (1, count) if pulse else (count, count)
+    if values.shape != shape:
+        raise CharError(f"{path}: {what} is {' by '.join(map(str, values.shape))}, not {' by '.join(map(str, shape))}")
+    if not np.all(np.isfinite(values)):
+        raise CharError(f"{path}: {what} holds a value that is not finite")
+    return values[0].tolist() if pulse else values.tolist()
+
+
+def seeds_of(flop, constraints, count):
+    """Value of each search from constraint tables, keyed by the search's name
+
+    The Liberty keeps only the greater of the two clear pulses, so both of them take it.
+    """
+    checks = {}
+    for check in constraints:
+        checks.setdefault((check["pin"], check["type"]), check)
+
+    def entry(kind, pin, related, *at):
+        timing_type, key = SEED_TABLES[kind]
+        check = checks.get((pin, timing_type))
+        if check is None or key not in check:
+            raise CharError(f"{flop.cell}: no {key} of {timing_type} on {pin}")
+        if check["related"] != related:
+            raise CharError(f"{flop.cell}: {timing_type} on {pin} is related to {check['related']}, not {related}")
+        value = check[key]
+        for index in at:
+            value = value[index]
+        return float(value)
+
+    seeds = {}
+    for i in range(count):
+        for j in range(count):
+            for b, (data, _, _) in enumerate(flop.bits):
+                for kind in KINDS:
+                    seeds[f"{kind} ({i},{j}) bit {b}"] = entry(kind, data, flop.clock, i, j)
+            for kind in ("recovery", "removal"):
+                seeds[f"{kind} ({i},{j})"] = entry(kind, flop.clear, flop.clock, i, j)
+        for kind in ("clock_high", "clock_low"):
+            seeds[f"{kind} pulse ({i})"] = entry(kind, flop.clock, flop.clock, i)
+        for kind in ("clear_low", "clear_high"):
+            seeds[f"{kind} pulse ({i})"] = entry(kind, flop.clear, flop.clear, i)
+    return seeds
+
+
+def moved_entries(names, seeds, found):
+    """Searches whose Liberty entry differs from its seed, as written to six digits"""
+    return [name for name in names if number(found[name]) != number(seeds[name])]
 
 
 class Constraints:
@@ -712,8 +851,23 @@ class Constraints:
         self.targets = []
         self.steps = 0
         self._plan_targets()
-        if start:
-            self._start_from(*start)
+        if start and start.earlier:
+            self._start_from(*start.earlier)
+        elif start and start.seeds:
+            self._seed_from(start.seeds)
+
+    def _seed_from(self, seeds):
+        """Start each search on the bracket that ends at its value in a Liberty of this corner
+
+        Where that value still passes and one resolution below it still fails, the search ends in one step on
+        exactly that value. Where either end proves wrong, the bracket moves as a guessed one does.
+        """
+        for target in self.targets:
+            if target.name not in seeds:
+                raise CharError(f"the seed has no {target.name}")
+            target.high = float(seeds[target.name])
+            target.low = target.high - SEED_WIDTH_NS
+            target.shifts = SEED_SHIFTS
 
     def _start_from(self, values, unit):
         """Start each search around the value of an earlier run, such as one on the schematic
@@ -854,7 +1008,8 @@ class Constraints:
         return outcomes
 
     def run(self):
-        searches = [bisect.Search(target.name, target.low, target.high) for target in self.targets]
+        searches = [bisect.Search(target.name, target.low, target.high, limit=target.shifts)
+                    for target in self.targets]
         bisect.run(searches, lambda wanted: self.simulate(searches, wanted))
         moved = [search.name for search in searches if search.shifts]
         self.log(f"    {len(searches)} searches in {max(search.steps for search in searches)} steps at most; "
@@ -908,7 +1063,7 @@ class Constraints:
 def characterise(cell, pins, sequential, netlist, corner, grid, kit_root, folder, log=print, start=None):
     """Every table, constraint, capacitance and leakage of a flip-flop cell, as a dict in Liberty units
 
-    start holds the bisected values of an earlier run, which only set where each search begins.
+    start, a Start, sets where each constraint search begins; without it every search starts at a guess.
     """
     flop = Flop.of(cell, pins, sequential)
     folder = Path(folder)
@@ -937,10 +1092,16 @@ def characterise(cell, pins, sequential, netlist, corner, grid, kit_root, folder
     log(f"[sprig] {name}: reference delays done in {time.monotonic() - started:.1f} s")
 
     started = time.monotonic()
-    log(f"[sprig] {name}: constraints")
+    log(f"[sprig] {name}: constraints, starting from {start.source if start else 'first guesses'}")
     constraints = Constraints(sim, checks, reference, log, start)
     found = constraints.run()
     tables = constraints.tables(found)
+    if start and start.seeds:
+        names = [target.name for target in constraints.targets]
+        written = seeds_of(flop, tables, len(checks))
+        moved = moved_entries(names, start.seeds, written)
+        log(f"    {len(names) - len(moved)} of {len(names)} searches kept their seed" +
+            "".join(f"\n    moved {name}: {start.seeds[name]:.6f} to {written[name]:.6f} ns" for name in moved))
     log(f"[sprig] {name}: constraints done in {constraints.steps} steps, {time.monotonic() - started:.1f} s")
 
     result = {
