@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 SPRIG := $(PYTHON) -m sprig.cli
 STEP := scripts/step
 CONFIGS := signoff/central.toml
-CELLS := sp_tgmux2_1 sp_xnx2_1 sp_dca_1
+CELLS := sp_tgmux2_1 sp_xnx2_1 sp_dca_1 sp_dfrbp4_1
 CORNERS := typ,slow
 OTHER_CORNERS := fast_1p32V_m40C,typ_1p50V_25C,slow_1p35V_125C,fast_1p65V_m40C
 

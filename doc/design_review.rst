@@ -9,7 +9,7 @@ Their figures are therefore not figures of the project's cells.
 The architecture was then fixed as each row of the table below says.
 
 Every finding must be covered by a test or run in the project.
-Today sp_tgmux2_1, sp_xnx2_1 and sp_dca_1 are drawn, and ``signoff run signoff/central.toml`` runs the drawn checks (drc, abutment, lvs, pex, lef and original), the model checks (logic, liberty, arcs and rebuilt), the benches and the planted faults on them.
+Today sp_tgmux2_1, sp_xnx2_1, sp_dca_1 and sp_dfrbp4_1 are drawn, and ``signoff run signoff/central.toml`` runs the drawn checks (drc, abutment, lvs, pex, lef and original), the model checks (logic, liberty, arcs and rebuilt), the benches and the planted faults on them.
 Most covering tests depend on a later part of the work, and the last column names that part.
 When you change the architecture, the change goes through the same review and its findings are added to this table.
 
@@ -92,7 +92,8 @@ When you change the architecture, the change goes through the same review and it
      - medium
      - The specification's binding width is that of the kit flip-flops replaced (58, 116, 120 and 152 sites).
        The stretch row is 90% of it (52, 104, 108 and 136 sites).
-     - The width rows of the specification, which are measured once the flip-flops are drawn (not drawn yet).
+     - The width rows of the specification: sp_dfrbp4_1 takes 109 sites, within its binding row of 116 and over its stretch row of 104.
+       The other flip-flops are not drawn yet.
    * - R10 Scan chain loads Q unevenly
      - If the chain inside sp_sdfrbp4_1 is taken from Q, bits 0 to 2 carry one more SCD pin (2.7 fF at the slow corner) than bit 3.
        At 4.1 ps per fF this alone gives 11 ps of spread at the slow corner, against the specification's 5 ps.
@@ -228,3 +229,10 @@ Found in use
      - high
      - Each edge is timed from its own slot, and a crossing that is missing or later than its 2 ns slot leaves no skew_ps, which fails the row.
      - tests/test_xskew_bench.py: an output held low, and a crossing 2.1 ns late.
+   * - W4 Shared lines that stop at the outer bits
+     - The Metal3 lines of CKN, CKP and RESET_B in sp_dfrbp4_1 first ran from the tap of bit 0 to the tap of bit 3, so the outputs of the
+       inner bits lay under them and those of the outer bits did not. The inner bits were slower to Q, and the spread came to 4.9 ps at
+       the slow corner, against the 5 ps of the spread row.
+     - medium
+     - The lines run the whole width of the cell, so every bit has them above it alike.
+     - The bench clkq_sp_dfrbp4_1 and its spread rows in every ``signoff run``.

@@ -211,11 +211,37 @@ def command_views(args):
         print(f"    {library.write_verilog(names, typical_lib, out)}")
 
 
+def compare_flops(args):
+    """A multi-bit flip-flop against the kit flip-flops it replaces, both through sprig's own characteriser"""
+    from sprig import compare_flops as flops
+
+    numbers = template.load()
+    declaration = pcells.CELLS[args.name]
+    bits = len(declaration.SEQUENTIAL["bits"])
+    out = Path(args.out)
+    grid = dict(numbers["char"])
+    for corner in corners(args.corner, numbers):
+        with Step(f"{args.name} against {bits} {args.kit_cell} at {corner['name']}"):
+            ours = flops.read_result(library.result_path(out, args.name, corner))
+            folder = out / "compare" / f"{args.name}_{args.kit_cell}_{corner['name']}"
+            theirs = flops.kit_result(args.kit_cell, corner, grid, draw.kit_root(),
+                                      out / "extracted" / f"{args.kit_cell}.spice", folder / "char")
+            text = flops.table(flops.figures(ours, library.area(args.name, numbers), bits),
+                               flops.figures(theirs, flops.KIT_FLOPS[args.kit_cell]["area"], 1),
+                               args.name, args.kit_cell, corner)
+            (folder / "table.md").write_text(text)
+            print(text)
+
+
 def command_compare(args):
     from sprig import compare
+    from sprig import compare_flops as flops
 
     # the nearest kit cell and the driver must have been extracted with signoff extract
     numbers = template.load()
+    if args.kit_cell in flops.KIT_FLOPS and getattr(pcells.CELLS.get(args.name), "SEQUENTIAL", None):
+        compare_flops(args)
+        return
     if args.kit_cell not in compare.KIT_CELLS:
         raise compare.CompareError(f"no comparison is set up against {args.kit_cell}; "
                                    f"known: {', '.join(compare.KIT_CELLS)}")

@@ -78,3 +78,65 @@ module sp_dca_1 (S1, CO1, S2, CO2, A, X, XN, CI1, CI2);
   endspecify
 endmodule
 `endcelldefine
+
+// sp_dfrbp4_1, written by sprig
+// delays and timing checks: build/lib/sprig_typ_1p20V_25C.lib, delays at input slew 0.0966 ns and load 0.0234 pF, checks at data and clock slews of 0.0186 ns
+`timescale 1ns/1ps
+`celldefine
+module sp_dfrbp4_1 (Q0, Q1, Q2, Q3, Q_N0, Q_N1, Q_N2, Q_N3, D0, D1, D2, D3, CLK, RESET_B);
+  input D0, D1, D2, D3, CLK, RESET_B;
+  output Q0, Q1, Q2, Q3, Q_N0, Q_N1, Q_N2, Q_N3;
+  reg IQ0, IQ1, IQ2, IQ3;
+  reg notifier;
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) IQ0 <= 1'b0;
+    else IQ0 <= D0;
+  assign Q0 = IQ0;
+  assign Q_N0 = ~IQ0;
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) IQ1 <= 1'b0;
+    else IQ1 <= D1;
+  assign Q1 = IQ1;
+  assign Q_N1 = ~IQ1;
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) IQ2 <= 1'b0;
+    else IQ2 <= D2;
+  assign Q2 = IQ2;
+  assign Q_N2 = ~IQ2;
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) IQ3 <= 1'b0;
+    else IQ3 <= D3;
+  assign Q3 = IQ3;
+  assign Q_N3 = ~IQ3;
+  specify
+    (posedge CLK => (Q0 : D0)) = (0.389, 0.396);
+    (negedge RESET_B => (Q0 : 1'b0)) = (0.175, 0.175);
+    (posedge CLK => (Q1 : D1)) = (0.389, 0.396);
+    (negedge RESET_B => (Q1 : 1'b0)) = (0.176, 0.176);
+    (posedge CLK => (Q2 : D2)) = (0.390, 0.397);
+    (negedge RESET_B => (Q2 : 1'b0)) = (0.176, 0.176);
+    (posedge CLK => (Q3 : D3)) = (0.389, 0.396);
+    (negedge RESET_B => (Q3 : 1'b0)) = (0.175, 0.175);
+    (posedge CLK => (Q_N0 : D0)) = (0.338, 0.302);
+    (negedge RESET_B => (Q_N0 : 1'b0)) = (0.336, 0.336);
+    (posedge CLK => (Q_N1 : D1)) = (0.338, 0.302);
+    (negedge RESET_B => (Q_N1 : 1'b0)) = (0.335, 0.335);
+    (posedge CLK => (Q_N2 : D2)) = (0.339, 0.302);
+    (negedge RESET_B => (Q_N2 : 1'b0)) = (0.335, 0.335);
+    (posedge CLK => (Q_N3 : D3)) = (0.338, 0.302);
+    (negedge RESET_B => (Q_N3 : 1'b0)) = (0.336, 0.336);
+    $setuphold (posedge CLK, posedge D0, 0.142, -0.052, notifier);
+    $setuphold (posedge CLK, negedge D0, 0.091, 0.021, notifier);
+    $setuphold (posedge CLK, posedge D1, 0.142, -0.052, notifier);
+    $setuphold (posedge CLK, negedge D1, 0.091, 0.021, notifier);
+    $setuphold (posedge CLK, posedge D2, 0.142, -0.052, notifier);
+    $setuphold (posedge CLK, negedge D2, 0.091, 0.021, notifier);
+    $setuphold (posedge CLK, posedge D3, 0.142, -0.052, notifier);
+    $setuphold (posedge CLK, negedge D3, 0.091, 0.021, notifier);
+    $recrem (posedge RESET_B, posedge CLK, 0.150, -0.091, notifier);
+    $width (posedge CLK, 0.163, 0, notifier);
+    $width (negedge CLK, 0.225, 0, notifier);
+    $width (negedge RESET_B, 0.122, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine

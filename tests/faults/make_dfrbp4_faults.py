@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 SOURCES = ["cells/sp_dfrbp4_1.spice", "sprig/pcells/dfrbp4.py"]
+WRITER = "sprig/char/liberty.py"
 
 
 def write(name, header, changes):
@@ -49,6 +50,22 @@ def main():
                      '            c.pin({"D0": "D2", "D2": "D0"}.get(net, net), *across)')
     write("dfrbp4_d0_d2_swap", "D0 and D2 of sp_dfrbp4_1 trade places in the schematic and the layout.",
           {SOURCES[0]: swapped, SOURCES[1]: labels})
+
+    # one clock-to-Q entry halved where the Liberty writer copies the measured tables: CLK to Q0, Q rising,
+    # at the second slew and the second load, the entry that the Verilog model also takes
+    writer = (ROOT / WRITER).read_text()
+    halved = replace(writer, """                if key in arc:
+                    lines += table(key, "delay_7x7", arc[key], slews, loads, 8)""",
+                     """                if key in arc:
+                    values = arc[key]
+                    # deliberate test bug: one clock-to-Q entry of sp_dfrbp4_1 is written at half its value
+                    if result["cell"] == "sp_dfrbp4_1" and pin == "Q0" and arc["related"] == "CLK" \\
+                            and key == "cell_rise":
+                        values = [list(row_) for row_ in values]
+                        values[1][1] = values[1][1] / 2
+                    lines += table(key, "delay_7x7", values, slews, loads, 8)""")
+    write("dfrbp4_clkq_halved", "one clock-to-Q entry of sp_dfrbp4_1 (CLK to Q0, Q rising, second slew and "
+          "second load) is written at half its value in the Liberty.", {WRITER: halved})
 
 
 if __name__ == "__main__":

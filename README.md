@@ -16,9 +16,10 @@ beside it gives the topology, the sizes and the reasons for them.
 | sp_tgmux2_1 | X = S ? A1 : A0, transmission gates, select inverter inside | A0 A1 S X | 6 | [cells/sp_tgmux2_1.md](cells/sp_tgmux2_1.md) |
 | sp_xnx2_1 | X = A ^ B, XN = !(A ^ B), switching together | A B X XN | 10 | [cells/sp_xnx2_1.md](cells/sp_xnx2_1.md) |
 | sp_dca_1 | two sum-carry pairs from X, XN and CI1 or CI2, X = !XN | A X XN CI1 CI2 S1 CO1 S2 CO2 | 17 | [cells/sp_dca_1.md](cells/sp_dca_1.md) |
+| sp_dfrbp4_1 | four D flip-flops with active-low asynchronous reset, one clock path | D0-D3 CLK RESET_B Q0-Q3 Q_N0-Q_N3 | 109 | [cells/sp_dfrbp4_1.md](cells/sp_dfrbp4_1.md) |
 
-The other cells of the library (sp_dca0_1, sp_tgmux2_2, sp_cbuf_4 and the multi-bit flip-flops) are not
-drawn yet. `signoff/pending` lists them with every other open item.
+The other cells of the library (sp_dca0_1, sp_tgmux2_2, sp_cbuf_4, sp_dfrbp2_1, sp_dfrbp4_2 and sp_sdfrbp4_1)
+are not drawn yet. `signoff/pending` lists them with every other open item.
 
 ## Use
 
@@ -90,6 +91,26 @@ Other cells time each output with the smallest load of the grid on the others.
 
 A transmission-gate data input passes its load to X, so the capacitance of A0 and A1 of sp_tgmux2_1 holds
 the smallest load of the grid (0.001 pF), and the Liberty says so in a comment on the pin.
+
+### Flip-flops
+
+A flip-flop is characterised in three parts, each bit of the cell in every transient:
+
+| Part | Method |
+|---|---|
+| Delay tables | for each input slew, one transient per load with a sequence of 16 edges that moves every bit together: CLK to Q and Q_N both ways, and RESET_B to Q and Q_N with CLK low and with CLK high; each arc keeps its slowest sample |
+| Constraints | setup and hold of each D, recovery and removal of RESET_B against CLK, and the minimum pulse widths of CLK (high and low) and RESET_B (low), by bisection to 2 ps on the kit's 4 by 4 constraint grid (0.0186, 0.51636, 1.263 and 2.5074 ns for the constrained and the clock edge) |
+| Pins | capacitance as charge over swing at the second slew and the smallest load, the clock's energy with D held, the data pins' energy split by `when` (CLK low, CLK high, cleared), and leakage in 7 states after 400 ns of quiet |
+
+A constraint holds where clock-to-Q (or clear-to-Q) is pushed out by at most 10% of its delay with ample
+margin and Q ends within 10% of VDD from its rail; a removal holds while Q stays within 10% of VDD from 0.
+Every search of every grid point advances one step at a time, with one transient per grid point and step: the
+four bits of each instance carry four different searches, rotated so that each bit meets each kind, and every
+bit therefore shares one table per constraint. A search starts from the value of the same cell and corner in
+the committed Liberty where there is one, on a bracket of 2 ps, and proves both ends. Where an end turns out
+wrong, the bracket widens to twice its width at a time, a bounded number of times, and a search that never
+sees both a pass and a fail stops the run. `sprig char --cold` starts every search from the characteriser's
+own first guesses instead.
 
 The Verilog models take their specify delays from the typical Liberty, at the entry of the second input
 slew (0.0966 ns) and the second load (0.0234 pF). `sprig cell` reads them from the cell's freshly
