@@ -1,0 +1,186 @@
+"""sp_dfrbp4_1: one setup time and one clock-to-Q delay against simulations of another form"""
+
+import re
+import subprocess
+
+import pytest
+
+from sprig import ROOT, draw
+from sprig.char import deck
+from test_crosscheck import typical
+from test_xskew_crosscheck import KIT_LIB, KIT_SPICE, interpolate, parse
+
+BUILD = ROOT / "build"
+CELL = "sp_dfrbp4_1"
+BITS = 4
+
+# clock-to-Q: the bench's CLK ramp, 0 to 100% in 83 ps, as a 20 to 80% slew, and its load on every Q
+RAMP_SLEW_NS = 0.083 * 0.6
+Q_LOAD_PF = 0.010
+# within 5% or 10 ps
+DELAY_SHARE, DELAY_PS = 0.05, 10.0
+
+# setup: D of each bit rises OFFSET before CLK, both edges at the sharpest constraint slew (18.6 ps from 20 to
+# 80%), 1 fF on every output, the Liberty's criterion of a clock-to-Q pushed out by at most 10%
+OFFSETS_PS = list(range(0, 252, 4))
+REFERENCE_PS = 1000
+EDGE_NS = 0.0186 / 0.6
+CLOCK_NS = 2.0
+SETUP_PS = 8.0
+
+
+def close(measured, expected, share, least):
+    """Within share of the expected value or least ps, whichever is larger"""
+    return abs(measured - expected) <= max(least, share * abs(expected))
+
+
+def run(folder, cells, body):
+    corner = typical()
+    kit = draw.kit_root()
+    lines = body.splitlines()
+    header = [f".lib {kit / deck.MODELS} {deck.SECTIONS[corner['process']]}", f".temp {corner['temp']}",
+              f".param vdd={corner['vdd']}", ".include cells.spice"]
+    (folder / "cells.spice").write_text("\n".join(cells) + "\n")
+    (folder / "run.sp").write_text("\n".join(lines[:1] + header + lines[1:]) + "\n")
+    (folder / ".spiceinit").write_text(deck.spiceinit(kit))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=900, env=deck.environment())
+    return {key: float(value) for key, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, flags=re.M)}, \
+        result.stdout
+
+
+def extracted():
+    path = BUILD / "extracted" / f"{CELL}.spice"
+    assert path.is_file(), f"{path} is missing: run make views first"
+    return path.read_text()
+
+
+# clock-to-Q
+def clkq_bench(folder):
+    text = (draw.kit_root() / KIT_SPICE).read_text()
+    buffer = re.search(r"^\.subckt sg13g2_buf_1 .*?^\.ends", text, flags=re.M | re.S).group(0)
+    figures, log = run(folder, [buffer, extracted()], (ROOT / "benches" / f"clkq_{CELL}.sp").read_text())
+    keys = [f"clkq_{edge}_ps_{bit}" for edge in ("rise", "fall") for bit in range(BITS)]
+    missing = [key for key in keys if key not in figures]
+    assert not missing, f"the bench printed no {', '.join(missing)}:\n{log[-2000:]}"
+    return figures
+
+
+def clkq_estimate(library, kit):
+    """CLK to Q0 delays from the Liberty at the bench's CLK slew and Q load: (rise, fall) in ps"""
+    cell = library.get_group("cell", CELL)
+    buffer = kit.get_group("cell", "sg13g2_buf_1")
+    driver = next(t for t in buffer.get_group("pin", "X").get_groups("timing"))
+    clock_load = float(cell.get_group("pin", "CLK")["capacitance"])
+    slew = interpolate(driver.get_group("rise_transition"), RAMP_SLEW_NS, clock_load)
+    timing = next(t for t in cell.get_group("pin", "Q0").get_groups("timing")
+                  if str(t["related_pin"]).strip('"') == "CLK")
+    return tuple(1000 * interpolate(timing.get_group(key), slew, Q_LOAD_PF) for key in ("cell_rise", "cell_fall"))
+
+
+@pytest.fixture(scope="module")
+def libraries():
+    corner = typical()["name"]
+    return parse(BUILD / "lib" / f"sprig_{corner}.lib"), parse(draw.kit_root() / KIT_LIB.format(corner=corner))
+
+
+def test_clock_to_q_against_the_bench(tmp_path, libraries):
+    rise, fall = clkq_estimate(*libraries)
+    figures = clkq_bench(tmp_path)
+    measured = figures["clkq_rise_ps_0"], figures["clkq_fall_ps_0"]
+    print(f"Liberty {rise:.1f} and {fall:.1f} ps, bench {measured[0]:.1f} and {measured[1]:.1f} ps")
+    assert not close(measured[0], fall, DELAY_SHARE, DELAY_PS) or not close(measured[1], rise, DELAY_SHARE,
+                                                                               DELAY_PS), \
+        "rise and fall are too close here to tell a swap"
+    assert close(measured[0], rise, DELAY_SHARE, DELAY_PS)
+    assert close(measured[1], fall, DELAY_SHARE, DELAY_PS)
+
+
+# setup by a sweep of offsets, one transient
+def sweep_deck(offsets, vdd):
+    """Instances enough for one bit per offset, all clocked at once; the last bit has ample setup"""
+    bits = offsets + [REFERENCE_PS]
+    instances = (len(bits) + BITS - 1) // BITS
+    clock = CLOCK_NS
+    lines = [f"Setup sweep of {CELL}",
+             f"vclk clk 0 pwl(0 0 {clock}n 0 {clock + EDGE_NS:.4f}n {{vdd}})",
+             "vreset reset_b 0 pwl(0 0 0.5n 0 0.55n {vdd})",
+             "vsupply vdd 0 {vdd}"]
+    for index, offset in enumerate(bits):
+        start = clock - offset / 1000
+        lines.append(f"vd{index} d{index} 0 pwl(0 0 {start:.4f}n 0 {start + EDGE_NS:.4f}n {{vdd}})")
+    for instance in range(instances):
+        nets = [f"d{min(instance * BITS + bit, len(bits) - 1)}" for bit in range(BITS)]
+        outputs = [f"q{instance * BITS + bit}" for bit in range(BITS)]
+        inverted = [f"qn{instance * BITS + bit}" for bit in range(BITS)]
+        lines.append(f"x{instance} {' '.join(nets)} clk reset_b {' '.join(outputs + inverted)} vdd 0 {CELL}")
+        lines += [f"c{net} {net} 0 1f" for net in outputs + inverted]
+    half = vdd / 2
+    lines += [".control", f"tran 1p {clock + 2.5}n 0 5p",
+              f"meas tran tclk when v(clk)={half} rise=1 td={clock - 0.1}n"]
+    for index in range(len(bits)):
+        lines.append(f"let tq{index} = 1")
+        lines.append(f"meas tran tq{index} when v(q{index})={half} rise=1 td={clock - 0.1}n")
+        lines.append(f"meas tran end{index} find v(q{index}) at={clock + 2.4}n")
+        lines.append(f"let delay{index} = (tq{index} - tclk) * 1e12")
+        lines.append(f"echo delay_ps_{index} = $&delay{index}")
+        lines.append(f"echo end_v_{index} = $&end{index}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", bits
+
+
+def least_setup(offsets, delays, ends, reference, vdd, push_out=0.10):
+    """Smallest offset from which every larger offset stores 1 within the pushed-out delay"""
+    assert len(offsets) == len(delays) == len(ends), "one delay and one final level for each offset"
+    passing = [end > 0.9 * vdd and delay <= (1 + push_out) * reference for delay, end in zip(delays, ends)]
+    ordered = sorted(zip(offsets, passing))
+    assert ordered[-1][1], f"even {ordered[-1][0]} ps of setup fails"
+    least = ordered[-1][0]
+    for offset, passed in reversed(ordered):
+        if not passed:
+            break
+        least = offset
+    assert least > ordered[0][0], f"{ordered[0][0]} ps of setup still passes; the sweep starts too late"
+    return least
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_setup_in_both_orders(order):
+    offsets, delays, ends = [0, 4, 8, 12, 16], [900, 500, 330, 310, 300], [1.2] * 5
+    picked = least_setup(offsets[::order], delays[::order], ends[::order], 300, 1.2)
+    assert picked == 8
+
+
+def test_least_setup_just_past_the_push_out():
+    assert least_setup([0, 4, 8], [500, 330, 300], [1.2] * 3, 300, 1.2) == 4
+    assert least_setup([0, 4, 8], [500, 330.1, 300], [1.2] * 3, 300, 1.2) == 8
+
+
+def test_least_setup_needs_a_failing_start_and_a_passing_end():
+    with pytest.raises(AssertionError, match="still passes"):
+        least_setup([0, 4], [300, 300], [1.2, 1.2], 300, 1.2)
+    with pytest.raises(AssertionError, match="fails"):
+        least_setup([0, 4], [900, 900], [1.2, 0.0], 300, 1.2)
+    with pytest.raises(AssertionError, match="one delay"):
+        least_setup([0, 4], [900], [1.2, 1.2], 300, 1.2)
+
+
+def test_setup_against_a_sweep(tmp_path, libraries):
+    library, _ = libraries
+    timing = next(t for t in library.get_group("cell", CELL).get_group("pin", "D0").get_groups("timing")
+                  if str(t["timing_type"]) == "setup_rising")
+    rise = 1000 * timing.get_group("rise_constraint").get_array("values")[0][0]
+    fall = 1000 * timing.get_group("fall_constraint").get_array("values")[0][0]
+    vdd = typical()["vdd"]
+    text, bits = sweep_deck(OFFSETS_PS, vdd)
+    figures, log = run(tmp_path, [extracted()], text)
+    keys = [f"{kind}_{index}" for index in range(len(bits)) for kind in ("delay_ps", "end_v")]
+    missing = [key for key in keys if key not in figures]
+    assert not missing, f"the sweep printed no {', '.join(missing[:4])}:\n{log[-2000:]}"
+    reference = figures[f"delay_ps_{len(bits) - 1}"]
+    delays = [figures[f"delay_ps_{index}"] for index in range(len(OFFSETS_PS))]
+    ends = [figures[f"end_v_{index}"] for index in range(len(OFFSETS_PS))]
+    swept = least_setup(OFFSETS_PS, delays, ends, reference, vdd)
+    print(f"setup of D0 rising: Liberty {rise:.1f} ps, sweep {swept} ps in 4 ps steps; D0 falling {fall:.1f} ps")
+    assert not close(swept, 2 * rise, 0, SETUP_PS), "the sweep cannot tell a setup twice as long"
+    assert close(swept, rise, 0, SETUP_PS)
