@@ -211,6 +211,9 @@ def command_views(args):
         print(f"    {library.write_verilog(names, typical_lib, out)}")
 
 
+KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+
+
 def compare_flops(args):
     """A multi-bit flip-flop against the kit flip-flops it replaces, both through sprig's own characteriser"""
     from sprig import compare_flops as flops
@@ -226,9 +229,16 @@ def compare_flops(args):
             folder = out / "compare" / f"{args.name}_{args.kit_cell}_{corner['name']}"
             theirs = flops.kit_result(args.kit_cell, corner, grid, draw.kit_root(),
                                       out / "extracted" / f"{args.kit_cell}.spice", folder / "char")
-            text = flops.table(flops.figures(ours, library.area(args.name, numbers), bits),
-                               flops.figures(theirs, flops.KIT_FLOPS[args.kit_cell]["area"], 1),
-                               args.name, args.kit_cell, corner)
+            kit = flops.figures(theirs, flops.KIT_FLOPS[args.kit_cell]["area"],
+                                flops.KIT_FLOPS[args.kit_cell]["sequential"])
+            # the characteriser times setup and hold on four bits at once, so the one-bit kit cell's come from
+            # the kit's own Liberty, whose criterion may differ
+            liberty = flops.kit_liberty_constraints(draw.kit_root() / KIT_LIBERTY.format(corner=corner["name"]),
+                                                    args.kit_cell)
+            borrowed = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
+            kit.update({key: liberty[key] for key in borrowed})
+            text = flops.table(flops.figures(ours, library.area(args.name, numbers), declaration.SEQUENTIAL), kit,
+                               args.name, args.kit_cell, corner, borrowed)
             (folder / "table.md").write_text(text)
             print(text)
 

@@ -49,8 +49,9 @@ def kit_result(kit_cell, corner, grid, kit_root, netlist, folder, log=print):
     if not Path(netlist).is_file():
         raise CompareError(f"{netlist}: run signoff extract for {kit_cell} first")
     flop = KIT_FLOPS[kit_cell]
+    # the characteriser times setup and hold on four bits at once, so a one-bit cell goes without them
     return sequential.characterise(kit_cell, flop["pins"], flop["sequential"], netlist, corner, grid, kit_root,
-                                   folder, log=log)
+                                   folder, log=log, constraints=False)
 
 
 def arc(result, related, output):
@@ -67,37 +68,41 @@ def constraint(result, pin, kind):
     raise CompareError(f"{result['cell']}: no {kind} of {pin}")
 
 
-def clock_energy(result):
+def clock_energy(result, clock):
     """Rise plus fall energy of CLK with the data held, in fJ, from the characteriser's pin power"""
     for entry in result["pin_power"]:
-        if entry["pin"] == result["sequential"]["clock"] and "when" not in entry:
+        if entry["pin"] == clock and "when" not in entry:
             return 1000 * (entry["rise_power"][SLEW_INDEX] + entry["fall_power"][SLEW_INDEX])
     raise CompareError(f"{result['cell']}: no internal power of the clock pin")
 
 
-def figures(result, area, bits):
-    """Per-bit figures of one cell at the compared entries, in ps, fF, fJ and um2"""
-    flop = result["sequential"]
+def figures(result, area, flop):
+    """Per-bit figures of one cell at the compared entries, in ps, fF, fJ and um2; flop is its SEQUENTIAL"""
+    bits = len(flop["bits"])
     clock, data, output, inverted = flop["clock"], flop["bits"][0][0], flop["bits"][0][1], flop["bits"][0][2]
     q = arc(result, clock, output)
     qn = arc(result, clock, inverted)
-    setup = constraint(result, data, "setup_rising")
-    hold = constraint(result, data, "hold_rising")
     point = (SLEW_INDEX, LOAD_INDEX)
-    edge = (CONSTRAINT_INDEX, CONSTRAINT_INDEX)
-    return {
+    figures = {
         "area_per_bit": area / bits,
         "clock_capacitance": 1000 * result["capacitance_pf"][clock]["rise"],
-        "clock_energy_per_bit": clock_energy(result) / bits,
+        "clock_energy_per_bit": clock_energy(result, clock) / bits,
         "clk_q_rise": 1000 * np.array(q["cell_rise"])[point],
         "clk_q_fall": 1000 * np.array(q["cell_fall"])[point],
         "clk_qn_rise": 1000 * np.array(qn["cell_rise"])[point],
         "clk_qn_fall": 1000 * np.array(qn["cell_fall"])[point],
-        "setup_rise": 1000 * np.array(setup["rise_constraint"])[edge],
-        "setup_fall": 1000 * np.array(setup["fall_constraint"])[edge],
-        "hold_rise": 1000 * np.array(hold["rise_constraint"])[edge],
-        "hold_fall": 1000 * np.array(hold["fall_constraint"])[edge],
     }
+    if "constraints" in result:
+        setup = constraint(result, data, "setup_rising")
+        hold = constraint(result, data, "hold_rising")
+        edge = (CONSTRAINT_INDEX, CONSTRAINT_INDEX)
+        figures.update({
+            "setup_rise": 1000 * np.array(setup["rise_constraint"])[edge],
+            "setup_fall": 1000 * np.array(setup["fall_constraint"])[edge],
+            "hold_rise": 1000 * np.array(hold["rise_constraint"])[edge],
+            "hold_fall": 1000 * np.array(hold["fall_constraint"])[edge],
+        })
+    return figures
 
 
 ROWS = [
@@ -115,11 +120,35 @@ ROWS = [
 ]
 
 
-def table(ours, theirs, name, kit_cell, corner):
+def kit_liberty_constraints(path, kit_cell):
+    """Setup and hold of the kit flip-flop at the sharpest edges, in ps, from the kit's own Liberty"""
+    from liberty.parser import parse_liberty
+
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except OSError:
+        raise CompareError(f"{path}: kit Liberty not found") from None
+    cell = library.get_group("cell", kit_cell)
+    data = KIT_FLOPS[kit_cell]["sequential"]["bits"][0][0]
+    found = {}
+    for timing in cell.get_group("pin", data).get_groups("timing"):
+        kind = str(timing["timing_type"]).strip('"').split("_")[0]
+        for edge in ("rise", "fall"):
+            found[f"{kind}_{edge}"] = 1000 * float(timing.get_group(f"{edge}_constraint").get_array("values")[0][0])
+    missing = [key for key in ("setup_rise", "setup_fall", "hold_rise", "hold_fall") if key not in found]
+    if missing:
+        raise CompareError(f"{path}: {kit_cell} has no {', '.join(missing)}")
+    return found
+
+
+def table(ours, theirs, name, kit_cell, corner, from_liberty=()):
+    """Markdown table; the kit figures named in from_liberty come from the kit's own Liberty"""
     lines = [f"{name} against {kit_cell} at {corner['name']}", "",
              f"| Figure | {name} | {kit_cell} | Ratio |", "|---|---|---|---|"]
     for key, label in ROWS:
         mine, kit = ours[key], theirs[key]
+        if key in from_liberty:
+            label += ", kit figure from its Liberty"
         ratio = f"{mine / kit:.2f}" if abs(kit) > 1e-9 and mine * kit > 0 else "-"
         lines.append(f"| {label} | {mine:.2f} | {kit:.2f} | {ratio} |")
     return "\n".join(lines) + "\n"

@@ -628,3 +628,18 @@ def test_char_hands_the_committed_seeds_to_the_characteriser(tmp_path, monkeypat
         cli.characterise_one(Dfrbp4.NAME, corner, str(tmp_path / "build"))
     assert seen["start"].seeds["removal (2,3)"] == pytest.approx(-0.277)
     assert f"constraints will start from {tmp_path}/lib/sprig_{corner['name']}.lib" in capsys.readouterr().out
+
+
+# a cell with fewer bits than setup and hold kinds
+@pytest.mark.parametrize("bits", [1, 3])
+def test_flop_with_too_few_bits_fails_before_its_searches(bits):
+    stub = sequential.Constraints.__new__(sequential.Constraints)
+    pins = {"D": "INPUT", "CLK": "INPUT", "RESET_B": "INPUT", "Q": "OUTPUT", "Q_N": "OUTPUT"}
+    stub.flop = sequential.Flop.of("probe", pins, {"clock": "CLK", "clear": "RESET_B",
+                                                   "bits": [("D", "Q", "Q_N")] * bits})
+    stub.slews = [0.0186]
+    stub.ramps = [sequential.ramp(0.0186)]
+    stub.reference = {"rise": [[0.3]]}
+    stub.targets = []
+    with pytest.raises(CharError, match=f"{bits} bits time only {bits} of the 4"):
+        stub._plan_targets()

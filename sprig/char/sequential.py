@@ -891,6 +891,10 @@ class Constraints:
         count = len(self.slews)
         unit = max(max(row) for row in self.reference["rise"][:1])
         bits = len(self.flop.bits)
+        # each grid point times one kind on each bit, so a cell needs a bit for every kind
+        if bits < len(KINDS):
+            raise CharError(f"{self.flop.cell}: {bits} bits time only {bits} of the {len(KINDS)} setup and hold "
+                            "kinds at each grid point")
         for i in range(count):
             for j in range(count):
                 data, clock = self.ramps[i], self.ramps[j]
@@ -1023,7 +1027,7 @@ class Constraints:
             raise CharError(f"{self.flop.cell}: no value for {missing[0]} and {len(missing) - 1} more")
         count = len(self.slews)
         flop = self.flop
-        grid = {kind: np.zeros((count, count)) for kind in KINDS + ("recovery", "removal")}
+        grid = {kind: np.full((count, count), np.nan) for kind in KINDS + ("recovery", "removal")}
         for i in range(count):
             for j in range(count):
                 for b in range(len(flop.bits)):
@@ -1060,10 +1064,13 @@ class Constraints:
         return constraints
 
 
-def characterise(cell, pins, sequential, netlist, corner, grid, kit_root, folder, log=print, start=None):
+def characterise(cell, pins, sequential, netlist, corner, grid, kit_root, folder, log=print, start=None,
+                 constraints=True):
     """Every table, constraint, capacitance and leakage of a flip-flop cell, as a dict in Liberty units
 
     start, a Start, sets where each constraint search begins; without it every search starts at a guess.
+    constraints=False leaves the constraints out, for a comparison that takes them from elsewhere; such a
+    result holds no "constraints" and cannot be written as Liberty.
     """
     flop = Flop.of(cell, pins, sequential)
     folder = Path(folder)
@@ -1091,18 +1098,20 @@ def characterise(cell, pins, sequential, netlist, corner, grid, kit_root, folder
     reference = references(flop, reference_runs)
     log(f"[sprig] {name}: reference delays done in {time.monotonic() - started:.1f} s")
 
-    started = time.monotonic()
-    log(f"[sprig] {name}: constraints, starting from {start.source if start else 'first guesses'}")
-    constraints = Constraints(sim, checks, reference, log, start)
-    found = constraints.run()
-    tables = constraints.tables(found)
-    if start and start.seeds:
-        names = [target.name for target in constraints.targets]
-        written = seeds_of(flop, tables, len(checks))
-        moved = moved_entries(names, start.seeds, written)
-        log(f"    {len(names) - len(moved)} of {len(names)} searches kept their seed" +
-            "".join(f"\n    moved {name}: {start.seeds[name]:.6f} to {written[name]:.6f} ns" for name in moved))
-    log(f"[sprig] {name}: constraints done in {constraints.steps} steps, {time.monotonic() - started:.1f} s")
+    tables, found = None, None
+    if constraints:
+        started = time.monotonic()
+        log(f"[sprig] {name}: constraints, starting from {start.source if start else 'first guesses'}")
+        searches = Constraints(sim, checks, reference, log, start)
+        found = searches.run()
+        tables = searches.tables(found)
+        if start and start.seeds:
+            names = [target.name for target in searches.targets]
+            written = seeds_of(flop, tables, len(checks))
+            moved = moved_entries(names, start.seeds, written)
+            log(f"    {len(names) - len(moved)} of {len(names)} searches kept their seed" +
+                "".join(f"\n    moved {name}: {start.seeds[name]:.6f} to {written[name]:.6f} ns" for name in moved))
+        log(f"[sprig] {name}: constraints done in {searches.steps} steps, {time.monotonic() - started:.1f} s")
 
     result = {
         "cell": cell,
@@ -1113,15 +1122,16 @@ def characterise(cell, pins, sequential, netlist, corner, grid, kit_root, folder
         "constraint_slews_ns": checks,
         "criterion": CRITERION,
         "arcs": arcs,
-        "constraints": tables,
         "pin_power": pin_power,
         "capacitance_pf": capacitance,
         "leakage_pw": [{"when": when_state(flop, state), "value": round(power * 1e12, 4)}
                        for state, power in leakage],
         "leakage_mean_pw": round(mean * 1e12, 4),
         "reference_ns": reference,
-        "bisected_ns": found,
     }
+    if constraints:
+        result["constraints"] = tables
+        result["bisected_ns"] = found
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
 
