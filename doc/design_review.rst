@@ -57,7 +57,8 @@ When you change the architecture, the change goes through the same review and it
        Measured times are printed by the scripts and given in each closing note.
      - The step times printed during ``make check`` and the closing notes.
        ``sprig char`` prints the wall time of each cell and corner, and the datasheets give the core-minutes of each combinational cell.
-       The flip-flop budget is checked with the first flip-flop (not drawn yet).
+       sp_dfrbp4_1 takes 13 to 16 minutes a corner with its searches seeded from the committed Liberty, about 29 core-minutes at two
+       corners, within the 30 stated here and over the 10 of the README's CI budget; that miss is listed in ``signoff/pending``.
    * - R5 Platform ignores ADDITIONAL_LIBS, tracks swapped
      - With ADDITIONAL_LIBS set, ``make print-LIB_FILES`` listed the kit's Liberty alone, and Yosys stopped with "unknown module 'sp_dca_1'".
        The shipped make_tracks.tcl puts Metal1 at 0.48 um and Metal2 at 0.42 um.

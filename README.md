@@ -110,7 +110,13 @@ bit therefore shares one table per constraint. A search starts from the value of
 the committed Liberty where there is one, on a bracket of 2 ps, and proves both ends. Where an end turns out
 wrong, the bracket widens to twice its width at a time, a bounded number of times, and a search that never
 sees both a pass and a fail stops the run. `sprig char --cold` starts every search from the characteriser's
-own first guesses instead.
+own first guesses instead. A seeded run does not give its seed back exactly: a few searches move by one 2 ps
+step, because the searches that share a transient share ngspice's time steps, so the rebuilt Liberty of
+sp_dfrbp4_1 differs from the committed one in a few constraint entries (listed in `signoff/pending`).
+
+A cell needs at least four bits, one for each kind of setup and hold at every grid point. `sprig compare`
+therefore characterises the one-bit sg13g2_dfrbp_1 without constraints and takes its setup and hold from the
+kit's Liberty.
 
 The Verilog models take their specify delays from the typical Liberty, at the entry of the second input
 slew (0.0966 ns) and the second load (0.0234 pF). `sprig cell` reads them from the cell's freshly
@@ -145,12 +151,21 @@ The budget of `.ci/run` is therefore 100 core-minutes, split as follows.
 | Both `signoff run` configurations | 20 |
 | Margin for steps that run on one core | 7 |
 
-`.ci/run` prints its wall time and core-minutes at the end. Today it builds and characterises three cells and
-runs one configuration. In the runs of `make check` on 2026-12-19, characterisation at two corners took 0.9 to
-1.3 core-minutes for sp_tgmux2_1 and 2.7 to 3.0 for sp_xnx2_1 (its present circuit, with 30 ns of settling),
-within the 6 that a combinational cell may take, and 8.6 to 12 for sp_dca_1, which is over it and listed in
-`signoff/pending`. The two runs of `.ci/run` after the present sp_xnx2_1 took 456 s and 20.4 core-minutes, and
-418 s and 18.7 core-minutes.
+`.ci/run` prints its wall time and core-minutes at the end. Today it builds and characterises four cells and
+runs one configuration. The run of `.ci/run` on a clean clone on 2026-12-20, the first with sp_dfrbp4_1, took
+2303 s and 125.8 core-minutes, over the budget of 100, and the miss is listed in `signoff/pending`. Its steps:
+
+| Step | Wall time | Core-minutes |
+|---|---|---|
+| Characterisation of the four cells, two corners each | 782 s | 40.1 |
+| The project's tests | 279 s | 4.7 |
+| `signoff run signoff/central.toml` (its planted faults 945 s) | 1202 s | 80.3 |
+
+sp_dfrbp4_1 took 781 s at typ and 752 s at slow, its constraint searches seeded from the committed Liberty,
+which is 26 core-minutes against the 10 that the table gives each 4-bit flip-flop (listed as well). In the
+runs of `make check` on 2026-12-19, characterisation at two corners took 0.9 to 1.3 core-minutes for
+sp_tgmux2_1, 2.7 to 3.0 for sp_xnx2_1 and 8.6 to 12 for sp_dca_1, which is over the 6 that a combinational
+cell may take and listed.
 
 ## Repository
 

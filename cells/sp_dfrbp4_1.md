@@ -82,7 +82,8 @@ of this layout, with the Liberty of the first seeded characterisation (see Chara
 |---|---|---|
 | Width | 52.32 um at the prBoundary, 109 sites (binding row of 116 met; stretch row of 104 missed) | spec, which reads 52.80 um with the NWell |
 | Drawn checks | drc, abutment, lvs, pex, lef and original pass | the same run |
-| Model checks | logic (600 steps at each corner), liberty and rebuilt pass; arcs passes all items of the cell but one | the same run |
+| Model checks | logic (600 steps at each corner) and liberty pass; arcs passes all items of the cell but one | the same run |
+| Rebuilt views | LEF and Verilog equal the committed ones; each Liberty differs in a few constraint entries by 2 ps (8 at typ and 4 at slow in the CI run of 2026-12-20) | see Characterisation |
 | Wiring capacitance | 70.5 fF, with 502 wire resistors | the same run, pex |
 | Clock-to-Q spread, typ | 1.37 ps (row at most 5 ps met) | the same run, bench clkq_sp_dfrbp4_1 |
 | Clock-to-Q spread, slow | 2.35 ps (row met; stretch row of 2 ps missed) | the same run, bench clkq_sp_dfrbp4_1 |
@@ -114,14 +115,18 @@ at most 10% and Q ends within 10% of VDD from its rail.
 
 | Run | typ | slow |
 |---|---|---|
-| From a start seeded by a schematic run, two corners in parallel | 1939 s | 1968 s |
+| Searches started from a run on the schematic | 1939 s | 1968 s |
 | Seeded from the committed Liberty of that run | 829 s | 805 s |
-| Seeded again from the Liberty of the seeded run | 966 s | 921 s |
+| Seeded again, with a sign-off run beside it | 966 s | 921 s |
+| Seeded a third time, with the kit comparison beside it | 793 s | 779 s |
 
-The delay tables take 5.4 to 7 minutes of each corner, and the first step of the constraint searches, which
-tries both ends of every seeded bracket, about 6 minutes. A run seeded from a Liberty does not give back that
-Liberty exactly: in the two seeded runs 21 and 8 of the 112 searches at typ, and 27 and 7 at slow, moved by one
-or two 2 ps steps, because the other searches in the same transient move ngspice's time steps.
+Every run took both corners in parallel on the 2 cores of the machine. The delay tables take 5.4 to 7 minutes
+of each corner, and the first step of the constraint searches, which tries both ends of every seeded bracket,
+about 6 minutes. A run seeded from a Liberty does not give that Liberty back exactly: the three seeded runs
+moved 21, 8 and 6 of the 112 searches at typ and 27, 7 and 6 at slow, each by one or two 2 ps steps, because
+the searches that share a transient share ngspice's time steps. Some entries went back and forth (recovery at
+the grid point (3,0) at slow: 1.0593 ns, 1.0613 ns, 1.0593 ns), so the rebuilt Liberty differs from the
+committed one in a few constraint entries. This is listed in `signoff/pending`.
 
 ## Timing and power
 
@@ -163,4 +168,36 @@ tests/test_dfrbp4_crosscheck.py compares two figures of the Liberty with ngspice
 
 ## Against four sg13g2_dfrbp_1
 
-COMPARISON
+`sprig compare sp_dfrbp4_1 sg13g2_dfrbp_1 --corner typ,slow` runs sprig's own characteriser on
+sg13g2_dfrbp_1 as `signoff extract` writes it and reads sp_dfrbp4_1's result from `sprig char`. The delays are
+at an input slew of 0.0966 ns and 0.0234 pF, the setup and hold at the sharpest edges (0.0186 ns), and the
+clock energy is the rise plus fall energy of CLK at 0.0966 ns with D held. The run was made on 2026-12-20, on
+the build of this layout. Note that signoff extracts sp_dfrbp4_1 with wire resistance and the kit cell with
+capacitance alone.
+
+| Figure | typ: sp_dfrbp4_1 | typ: sg13g2_dfrbp_1 | Ratio | slow: sp_dfrbp4_1 | slow: sg13g2_dfrbp_1 | Ratio |
+|---|---|---|---|---|---|---|
+| Area per bit (um2) | 49.44 | 52.62 | 0.94 | 49.44 | 52.62 | 0.94 |
+| CLK pin capacitance per bit (fF) | 1.17 | 3.31 | 0.35 | 1.14 | 3.18 | 0.36 |
+| Clock energy per bit (fJ) | 18.5 | 21.8 | 0.85 | 14.8 | 17.7 | 0.84 |
+| CLK to Q, Q rising (ps) | 388.9 | 251.8 | 1.54 | 605.9 | 380.1 | 1.59 |
+| CLK to Q, Q falling (ps) | 395.7 | 243.6 | 1.62 | 617.8 | 375.3 | 1.65 |
+| CLK to Q_N, Q_N rising (ps) | 338.4 | 239.1 | 1.42 | 522.9 | 363.3 | 1.44 |
+| CLK to Q_N, Q_N falling (ps) | 302.0 | 240.3 | 1.26 | 463.8 | 363.3 | 1.28 |
+| Setup, D rising (ps) | 142.4 | 166.8 | 0.85 | 247.6 | 285.1 | 0.87 |
+
+The characteriser times setup and hold on four bits at once, so for the one-bit kit cell it gives only the
+setup of a rising D at the sharpest edges, and the comparison takes the kit cell's other constraints from the
+kit's own Liberty, whose criterion is not stated there:
+
+| Figure | typ: sp_dfrbp4_1 | typ: kit Liberty | slow: sp_dfrbp4_1 | slow: kit Liberty |
+|---|---|---|---|---|
+| Setup, D rising (ps) | 142.4 | 112.5 | 247.6 | 188.3 |
+| Setup, D falling (ps) | 90.5 | 114.9 | 153.3 | 183.4 |
+| Hold, D rising (ps) | -52.3 | -56.2 | -90.8 | -92.9 |
+| Hold, D falling (ps) | 20.7 | -31.8 | 44.4 | -46.5 |
+
+sp_dfrbp4_1 is 6% smaller per bit, loads the clock tree with a third of the capacitance and takes 15% less
+clock energy per bit, because one clock stage serves four bits. It is 1.3 to 1.65 times slower from CLK to
+Q: its clock phases are slow on the load of four bits, and Q comes through the slave NAND. Larger clock
+inverters, at the cost of width and clock energy, are the way to close that gap.
