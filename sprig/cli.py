@@ -1,7 +1,6 @@
 """sprig command line"""
 
 import argparse
-import json
 import os
 import sys
 import time
@@ -113,49 +112,7 @@ def netlist_path(pattern, name, out):
     return Path(pattern.replace("{cell}", name))
 
 
-def flop_start(pattern, cold, name, corner, flop, constraint_slews, committed=None):
-    """Where the constraint searches of a flip-flop begin
-
-    A --start file must hold the cell. Without one, the committed Liberty of the corner seeds the searches
-    where it holds the cell, and first guesses do where it does not.
-    """
-    shown = library.shown
-    if pattern:
-        path = Path(pattern.replace("{cell}", name).replace("{corner}", corner["name"]))
-        if path.suffix != ".lib":
-            return char_sequential.Start(f"{shown(path)}, scaled", earlier=earlier_values(pattern, name, corner))
-        found = char_sequential.read_constraints(path, name, constraint_slews)
-        if found is None:
-            raise char_run.CharError(f"{path}: holds no {name} to start from")
-        seeds = char_sequential.seeds_of(flop, found, len(constraint_slews))
-        return char_sequential.Start(str(shown(path)), seeds=seeds)
-    if cold:
-        return char_sequential.Start("first guesses, as --cold asks")
-    committed = Path(committed or ROOT / "lib" / f"{library.library_name(corner)}.lib")
-    if not committed.is_file():
-        return char_sequential.Start(f"first guesses, since there is no {shown(committed)}")
-    found = char_sequential.read_constraints(committed, name, constraint_slews)
-    if found is None:
-        return char_sequential.Start(f"first guesses, since {shown(committed)} holds no {name}")
-    seeds = char_sequential.seeds_of(flop, found, len(constraint_slews))
-    return char_sequential.Start(str(shown(committed)), seeds=seeds)
-
-
-def earlier_values(pattern, name, corner):
-    """Bisected values of an earlier result, such as build/char/{cell}/{corner}/result.json of a schematic run"""
-    if not pattern:
-        return None
-    path = Path(pattern.replace("{cell}", name).replace("{corner}", corner["name"]))
-    try:
-        result = json.loads(path.read_text())
-        return result["bisected_ns"], max(result["reference_ns"]["rise"][0])
-    except OSError:
-        raise char_run.CharError(f"{path}: no earlier result to start from") from None
-    except (ValueError, KeyError, TypeError, IndexError):
-        raise char_run.CharError(f"{path}: holds no bisected values") from None
-
-
-def characterise_one(name, corner, out, netlist_pattern=None, start_pattern=None, cold=False):
+def characterise_one(name, corner, out, netlist_pattern=None):
     """One cell at one corner, in a process of its own"""
     numbers = template.load()
     declaration = library.declaration(name)
@@ -164,11 +121,8 @@ def characterise_one(name, corner, out, netlist_pattern=None, start_pattern=None
     grid = dict(numbers["char"])
     folder = Path(out) / "char" / name / corner["name"]
     if getattr(declaration, "SEQUENTIAL", None):
-        flop = char_sequential.Flop.of(name, declaration.PINS, declaration.SEQUENTIAL)
-        begin = flop_start(start_pattern, cold, name, corner, flop, grid["constraint_slews_ns"])
-        print(f"[sprig] {name} at {corner['name']}: constraints will start from {begin.source}", flush=True)
         result = char_sequential.characterise(name, declaration.PINS, declaration.SEQUENTIAL, netlist, corner, grid,
-                                              draw.kit_root(), folder, start=begin)
+                                              draw.kit_root(), folder)
     else:
         if declaration.SETTLE_NS:
             grid["settle_ns"] = declaration.SETTLE_NS
@@ -186,8 +140,7 @@ def command_char(args):
     workers = max(1, min(args.jobs or os.cpu_count() or 1, len(jobs)))
     print(f"[sprig] characterising {len(jobs)} cell corners in {workers} processes", flush=True)
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(characterise_one, name, corner, args.out, args.netlist, args.start, args.cold)
-                   for name, corner in jobs]
+        futures = [pool.submit(characterise_one, name, corner, args.out, args.netlist) for name, corner in jobs]
         for future in futures:
             name, corner, path, wall, _ = future.result()
             print(f"[sprig] {name} at {corner}: {path} in {wall:.1f} s", flush=True)
@@ -312,12 +265,6 @@ def main(argv=None):
     char.add_argument("--jobs", type=int, default=0, help="processes at once (default: one a core)")
     char.add_argument("--netlist", default="",
                       help="netlist of each cell, with {cell} for its name (default OUT/extracted/{cell}.spice)")
-    char.add_argument("--start", default="",
-                      help="flip-flops: start each bisection at an earlier result.json, or on the bracket below "
-                           "the values of a Liberty (.lib), with {cell} and {corner} (default: the committed "
-                           "lib/sprig_CORNER.lib where it holds the cell)")
-    char.add_argument("--cold", action="store_true",
-                      help="flip-flops: start each bisection at its first guess, not at the committed Liberty")
     char.set_defaults(run=command_char)
 
     model = add_cells(commands.add_parser("model", help="Verilog models of cells from their typical Liberty"))

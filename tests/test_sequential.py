@@ -1,31 +1,45 @@
-"""Flip-flop characteriser: bisection, pass criterion, worst picks, Liberty and model"""
+"""Flip-flop characteriser: searches, pass criterion, worst picks, table sequence, Liberty and model"""
 
 import copy
+import math
 import shutil
 import subprocess
 
 import numpy as np
 import pytest
 
-from sprig.char import bisect, liberty, sequential, waves
+from sprig.char import bisect, flop, flop_constraints, flop_tables, liberty, sequential, waves
 from sprig.char.run import CharError
 from sprig.pcells.dfrbp4 import Dfrbp4
 from sprig.views import verilog
 
 VDD = 1.2
-FLOP = sequential.Flop.of(Dfrbp4.NAME, Dfrbp4.PINS, Dfrbp4.SEQUENTIAL)
+FLOP = flop.Flop.of(Dfrbp4.NAME, Dfrbp4.PINS, Dfrbp4.SEQUENTIAL)
+LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
 
 
-# bisection
+# searches
 
 def threshold(boundary):
-    """A check that passes at boundary and above"""
+    """A check that passes at boundary and above, with no measure"""
     return lambda wanted: {(index, value): value >= boundary for index, value in wanted}
+
+
+def push_out(boundary, scale=0.03):
+    """A check whose measure grows tenfold for every ln(10)/scale ps below the value where it reaches 10%"""
+    def simulate(wanted):
+        found = {}
+        for index, value in wanted:
+            measure = bisect.THRESHOLD * math.exp(scale * (boundary - value) * 1e3)
+            found[(index, value)] = (measure <= bisect.THRESHOLD, measure)
+        return found
+    return simulate
 
 
 @pytest.mark.parametrize("gap_ps, done", [(2.0, True), (2.01, False)])
 def test_search_converges_at_two_ps(gap_ps, done):
-    search = bisect.Search("setup", 0.0, 1.0, passing=0.1 + gap_ps * 1e-3, failing=0.1)
+    search = bisect.Search("setup", 0.0, 1.0, passing=0.1 + gap_ps * 1e-3, failing=0.1,
+                           history=[(0.1, False, None), (0.1 + gap_ps * 1e-3, True, None)])
     assert search.done == done
     if done:
         assert search.result() == pytest.approx(0.102)
@@ -36,43 +50,98 @@ def test_search_converges_at_two_ps(gap_ps, done):
 
 
 @pytest.mark.parametrize("boundary", [0.1234, -0.3071, 0.0])
-def test_bisection_lands_within_two_ps_on_the_pass_side(boundary):
+def test_bisection_without_measures_lands_within_two_ps_on_the_pass_side(boundary):
     searches = [bisect.Search("setup", -0.5, 0.5)]
-    value = bisect.run(searches, threshold(boundary))[0]
-    assert boundary <= value <= boundary + bisect.RESOLUTION_NS
+    result = bisect.run(searches, threshold(boundary))[0]
+    assert boundary <= result <= boundary + bisect.RESOLUTION_NS + 1e-12
+
+
+@pytest.mark.parametrize("boundary, low, high", [(0.1234, 0.09, 0.15), (0.1234, 0.13, 0.19),
+                                                 (0.1234, 0.03, 0.09), (-0.0567, -0.2, 0.1)])
+def test_aimed_search_proves_both_sides_in_few_steps(boundary, low, high):
+    search = bisect.Search("setup", low, high)
+    result = bisect.run([search], push_out(boundary))[0]
+    assert boundary <= result <= boundary + bisect.RESOLUTION_NS + 1e-12
+    assert search.failing == pytest.approx(result - bisect.RESOLUTION_NS)
+    assert search.steps <= 3
+    print(f"boundary {boundary} from [{low}, {high}]: {search.steps} steps, {len(search.history)} trials")
+
+
+def test_aim_follows_the_logarithm_of_the_measure():
+    search = bisect.Search("setup", 0.0, 0.2, history=[(0.10, False, 0.2), (0.12, True, 0.05)])
+    assert search.aim() == pytest.approx(0.11)
+
+
+@pytest.mark.parametrize("history", [
+    [(0.10, False, 0.05), (0.12, True, 0.2)],
+    [(0.10, False, None), (0.12, True, 0.05)],
+    [(0.10, False, 0.001), (0.12, True, 0.0005)],
+])
+def test_no_aim_from_a_rising_slope_a_missing_measure_or_noise(history):
+    assert bisect.Search("setup", 0.0, 0.2, history=history).aim() is None
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_aim_takes_the_two_measures_nearest_the_threshold_in_either_order(order):
+    points = [(0.05, False, 0.9), (0.10, False, 0.2), (0.12, True, 0.05), (0.2, True, 0.003)]
+    history = points if order == 0 else points[::-1]
+    assert bisect.Search("setup", 0.0, 0.2, history=history).aim() == pytest.approx(0.11)
+
+
+def test_two_missed_aims_hand_the_search_to_the_midpoint():
+    search = bisect.Search("setup", 0.0, 0.2, passing=0.2, failing=0.0, misses=2,
+                           history=[(0.0, False, 0.5), (0.2, True, 0.01)])
+    assert search.trials() == [pytest.approx(0.1)]
 
 
 def test_wrong_bracket_ends_move_the_bracket():
-    searches = [bisect.Search("high", -0.1, 0.1), bisect.Search("low", -0.1, 0.1)]
-    high, low = bisect.run(searches, lambda wanted: {
-        (index, value): value >= (0.7 if index == 0 else -0.9) for index, value in wanted})
-    assert 0.7 <= high <= 0.702
-    assert -0.9 <= low <= -0.898
-    assert searches[0].shifts and searches[1].shifts
+    search = bisect.Search("setup", 0.2, 0.3)
+    bisect.run([search], threshold(-0.15))
+    assert search.shifts == 2
+    assert -0.15 <= search.result() <= -0.148
 
 
 def test_a_search_that_never_fails_is_an_error():
     with pytest.raises(bisect.BisectError, match="never fails"):
-        bisect.run([bisect.Search("removal", 0.0, 0.1)], lambda wanted: {key: True for key in wanted})
+        bisect.run([bisect.Search("setup", 0.0, 0.1)], threshold(-100.0))
 
 
 def test_a_search_that_never_passes_is_an_error():
     with pytest.raises(bisect.BisectError, match="never passes"):
-        bisect.run([bisect.Search("recovery", 0.0, 0.1)], lambda wanted: {key: False for key in wanted})
+        bisect.run([bisect.Search("setup", 0.0, 0.1)], threshold(100.0))
 
 
-def test_a_pass_below_a_fail_is_an_error():
-    search = bisect.Search("hold", 0.0, 1.0)
-    search.record({0.0: False, 1.0: True})
-    search.record({0.5: True})
-    search.record({0.25: False})
-    with pytest.raises(bisect.BisectError, match="passes at 0.2000 ns but failed at 0.2500 ns"):
-        search.record({0.2: True})
+def test_a_fail_above_a_pass_sends_the_search_above_it():
+    search = bisect.Search("setup", 0.0, 0.1, history=[(0.02, False, None), (0.05, True, None)])
+    search.record({0.06: False})
+    assert (search.failing, search.passing) == (0.06, None)
+    assert search.trials()[0] > 0.06
+
+
+def test_a_pass_below_a_fail_is_set_aside():
+    search = bisect.Search("setup", 0.0, 0.1, history=[(0.02, False, None), (0.05, True, None)])
+    search.record({0.01: True})
+    assert (search.failing, search.passing) == (0.02, 0.05)
 
 
 def test_a_missing_outcome_is_an_error():
     with pytest.raises(bisect.BisectError, match="no outcome"):
-        bisect.run([bisect.Search("setup", 0.0, 1.0)], lambda wanted: {})
+        bisect.run([bisect.Search("setup", 0.0, 0.1)], lambda wanted: {})
+
+
+def test_the_same_checks_give_the_same_values_twice():
+    def trace():
+        calls = []
+        simulate = push_out(0.0813)
+
+        def recorded(wanted):
+            calls.append(list(wanted))
+            return simulate(wanted)
+
+        searches = [bisect.Search(f"s{n}", 0.03 * n, 0.03 * n + 0.06) for n in range(4)]
+        return bisect.run(searches, recorded), calls
+
+    assert trace() == trace()
 
 
 # pass criterion
@@ -84,38 +153,40 @@ def edge(at_ns, rising, length_ns=0.02, stop_ns=2.0):
 
 
 def moving(reference=0.25):
-    return sequential.Check("Q0", True, True, 0.0, reference, -0.1)
+    return flop_constraints.Check("Q0", True, True, 0.0, reference, -0.1)
 
 
 @pytest.mark.parametrize("delay_ns, passed", [(0.2749, True), (0.2751, False)])
 def test_push_out_just_inside_and_just_past_ten_percent(delay_ns, passed):
     time, response = edge(0.5 + delay_ns, True)
-    assert sequential.judge(moving(), time, response, 0.5e-9, 2e-9, VDD) == passed
+    verdict, measure = flop_constraints.judge(moving(), time, response, 0.5e-9, 2e-9, VDD)
+    assert verdict == passed
+    assert measure == pytest.approx(delay_ns / 0.25 - 1, abs=1e-3)
 
 
-def test_output_that_never_moves_fails():
+def test_output_that_never_moves_fails_without_a_measure():
     time = np.linspace(0, 2e-9, 2001)
-    assert not sequential.judge(moving(), time, np.zeros_like(time), 0.5e-9, 2e-9, VDD)
+    assert flop_constraints.judge(moving(), time, np.zeros_like(time), 0.5e-9, 2e-9, VDD) == (False, None)
 
 
-def test_output_that_returns_to_its_old_rail_fails():
+def test_output_that_returns_to_its_old_rail_fails_without_a_measure():
     time, response = edge(0.7, True)
     response = np.where(time > 1.2e-9, 0.0, response)
-    assert not sequential.judge(moving(), time, response, 0.5e-9, 2e-9, VDD)
+    assert flop_constraints.judge(moving(), time, response, 0.5e-9, 2e-9, VDD) == (False, None)
 
 
 def test_output_off_its_rail_before_the_edge_is_an_error():
     time, response = edge(0.3, True)
     with pytest.raises(CharError, match="before the tested edge"):
-        sequential.judge(moving(), time, response, 0.5e-9, 2e-9, VDD)
+        flop_constraints.judge(moving(), time, response, 0.5e-9, 2e-9, VDD)
 
 
 @pytest.mark.parametrize("glitch, passed", [(0.099, True), (0.101, False)])
 def test_removal_glitch_just_inside_and_just_past_ten_percent(glitch, passed):
     time = np.linspace(0, 2e-9, 2001)
     response = np.where((time > 0.8e-9) & (time < 0.9e-9), glitch * VDD, 0.0)
-    check = sequential.Check("Q0", False, False, 0.0, 0.0, -0.1)
-    assert sequential.judge(check, time, response, 0.5e-9, 2e-9, VDD) == passed
+    check = flop_constraints.Check("Q0", False, False, 0.0, 0.0, -0.1)
+    assert flop_constraints.judge(check, time, response, 0.5e-9, 2e-9, VDD) == (passed, pytest.approx(glitch))
 
 
 # worst picks
@@ -124,57 +195,127 @@ def test_removal_glitch_just_inside_and_just_past_ten_percent(glitch, passed):
                                             ((0.20, 0.22, 0.25), "c")])
 def test_slowest_sample_in_every_order(delays, chosen):
     samples = [{"delay": delay, "label": label} for delay, label in zip(delays, "abc")]
-    assert sequential.slowest_sample(samples)["label"] == chosen
+    assert flop.slowest_sample(samples)["label"] == chosen
 
 
 def test_no_sample_is_an_error():
     with pytest.raises(CharError):
-        sequential.slowest_sample([])
+        flop.slowest_sample([])
 
 
 @pytest.mark.parametrize("values", [(0.11, 0.13), (0.13, 0.11)])
 def test_greatest_pulse_in_both_orders(values):
-    assert sequential.greatest(list(values), "pulse") == 0.13
+    assert flop.greatest(list(values), "pulse") == 0.13
 
 
 @pytest.mark.parametrize("values", [[], [0.1, float("nan")], [None, 0.1]])
 def test_greatest_of_nothing_or_garbage_is_an_error(values):
     with pytest.raises(CharError):
-        sequential.greatest(values, "pulse")
+        flop.greatest(values, "pulse")
 
 
 def constraints_stub():
-    stub = sequential.Constraints.__new__(sequential.Constraints)
+    stub = flop_constraints.Constraints.__new__(flop_constraints.Constraints)
     stub.flop = FLOP
     return stub
 
 
 @pytest.mark.parametrize("failing", ["Q0", "Q3"])
 def test_slowest_bit_decides_a_shared_check(failing):
-    passed = {q: q != failing for _, q, _ in FLOP.bits}
-    target = sequential.Target("recovery (0,0)", ("recovery", 0, 0), 0, 0.0, 1.0)
-    assert not constraints_stub().verdict(target, passed)
-    own = sequential.Target("setup_rise (0,0) bit 1", ("setup_hold", 0, 0), 1, 0.0, 1.0)
-    assert constraints_stub().verdict(own, passed)
+    outcomes = {q: (q != failing, 0.2 if q == failing else 0.05) for _, q, _ in FLOP.bits}
+    target = flop_constraints.Target("recovery (0,0)", ("recovery", 0, 0), 0, 0.0, 1.0)
+    assert constraints_stub().verdict(target, outcomes) == (False, 0.2)
+    own = flop_constraints.Target("setup_rise (0,0) bit 1", ("setup_hold", 0, 0), 1, 0.0, 1.0)
+    assert constraints_stub().verdict(own, outcomes) == (True, 0.05)
+
+
+@pytest.mark.parametrize("outcomes, expected", [([(True, 0.02), (True, 0.07)], (True, 0.07)),
+                                                ([(True, 0.07), (True, 0.02)], (True, 0.07)),
+                                                ([(True, 0.02), (False, None)], (False, None))])
+def test_a_shared_check_takes_the_worst_measure(outcomes, expected):
+    assert flop_constraints.combine(outcomes) == expected
 
 
 def test_a_bit_left_unjudged_is_an_error():
-    target = sequential.Target("removal (0,0)", ("removal", 0, 0), 0, 0.0, 1.0)
+    target = flop_constraints.Target("removal (0,0)", ("removal", 0, 0), 0, 0.0, 1.0)
     with pytest.raises(CharError, match="not judged"):
-        constraints_stub().verdict(target, {"Q0": True})
+        constraints_stub().verdict(target, {"Q0": (True, 0.0)})
 
 
-def test_missing_bisected_value_is_an_error():
+def test_missing_searched_value_is_an_error():
     stub = constraints_stub()
-    stub.targets = [sequential.Target("recovery (0,0)", ("recovery", 0, 0), 0, 0.0, 1.0)]
+    stub.slews = [0.0186]
+    stub.targets = [flop_constraints.Target("recovery (0,0)", ("recovery", 0, 0), 0, 0.0, 1.0)]
     with pytest.raises(CharError, match="no value for recovery"):
         stub.tables({})
+
+
+# constraint segments
+
+REFERENCE = {q: (0.3, 0.3) for _, q, _ in FLOP.bits}
+
+
+def test_removal_drives_only_its_active_bit_and_recovery_every_bit():
+    removal = flop_constraints.recovery_plan(FLOP, "removal", -0.1, 0.1, 0.1, REFERENCE, active=2)
+    assert [removal.inputs[pin][0] for pin in FLOP.data] == [0, 0, 1, 0]
+    assert not any(check.moves for check in removal.checks)
+    recovery = flop_constraints.recovery_plan(FLOP, "recovery", 0.1, 0.1, 0.1, REFERENCE, active=2)
+    assert [recovery.inputs[pin][0] for pin in FLOP.data] == [1, 1, 1, 1]
+    assert all(check.moves and check.high for check in recovery.checks)
+
+
+def test_an_idle_bit_holds_still_and_is_not_judged():
+    tests = [("setup_rise", 0.1), None, ("hold_rise", -0.05), None]
+    plan = flop_constraints.setup_hold_plan(FLOP, tests, 0.1, 0.1, REFERENCE)
+    assert plan.inputs["D1"] == (0, []) and plan.inputs["D3"] == (0, [])
+    assert [check.output for check in plan.checks] == ["Q0", "Q2"]
+
+
+def segments():
+    tests = [("setup_rise", 0.1), ("setup_fall", 0.1), ("hold_rise", -0.05), ("hold_fall", 0.02)]
+    pulse_reference = {q: {"rise": 0.3, "clear_low": 0.1, "clear_high": 0.1} for _, q, _ in FLOP.bits}
+    return [flop_constraints.setup_hold_plan(FLOP, tests, 0.1, 0.8, REFERENCE),
+            flop_constraints.recovery_plan(FLOP, "recovery", 0.2, 0.1, 0.8, REFERENCE),
+            flop_constraints.recovery_plan(FLOP, "removal", -0.2, 0.8, 0.1, REFERENCE, active=1)] + [
+        flop_constraints.pulse_plan(FLOP, kind, 0.3, 0.8, 0.1, pulse_reference)
+        for kind in ("clock_high", "clock_low", "clear_low", "clear_high")]
+
+
+def test_segments_follow_each_other_with_every_edge_in_order():
+    plans = segments()
+    inputs, zeros, stop = flop_constraints.concatenate(FLOP, plans)
+    for pin, (initial, edges) in inputs.items():
+        flop.pwl(initial, edges)
+        starts = [centre - length / 2 for centre, _, length in edges]
+        assert starts == sorted(starts), pin
+    assert zeros[0] + plans[0].lead > 0
+    for plan, at, later, later_at in zip(plans, zeros, plans[1:], zeros[1:]):
+        assert at + plan.end + flop_constraints.GAP_NS == pytest.approx(later_at + later.lead)
+    assert zeros[-1] + plans[-1].end < stop
+    assert [level for level, _ in inputs.values()] == [0, 0, 0, 0, 0, 0]
+
+
+def test_a_segment_that_ends_with_the_clock_high_is_an_error():
+    plan = segments()[0]
+    plan.inputs["CLK"] = (0, plan.inputs["CLK"][1][:-1])
+    with pytest.raises(CharError, match="clock high"):
+        flop_constraints.concatenate(FLOP, [plan])
+
+
+def test_setup_and_hold_share_one_segment_for_each_copy():
+    stub = constraints_stub()
+    stub.targets = [flop_constraints.Target(f"k{b}", ("setup_hold", 0, 0), b, 0.0, 1.0) for b in range(4)]
+    stub.targets.append(flop_constraints.Target("recovery (0,0)", ("recovery", 0, 0), 0, 0.0, 1.0))
+    found = stub.segments_of([(0, 0.1), (0, 0.2), (2, 0.3), (4, 0.5), (4, 0.6)])
+    assert [(group[0], values) for group, values, _ in found] == [
+        ("setup_hold", [0.1, None, 0.3, None]), ("setup_hold", [0.2, None, None, None]),
+        ("recovery", [0.5]), ("recovery", [0.6])]
 
 
 # stimulus and runs
 
 def test_narrow_pulse_keeps_its_width_at_half_swing():
-    points = sequential.pwl(0, [(1.0, 1, 0.4), (1.1, 0, 0.4)])
+    points = flop.pwl(0, [(1.0, 1, 0.4), (1.1, 0, 0.4)])
     times = np.linspace(0, 2, 200001)
     values = np.interp(times, *zip(*points))
     high = times[values >= 0.5]
@@ -185,26 +326,122 @@ def test_narrow_pulse_keeps_its_width_at_half_swing():
 
 def test_edges_out_of_order_are_an_error():
     with pytest.raises(CharError):
-        sequential.pwl(0, [(1.0, 1, 0.1), (0.5, 1, 0.1)])
+        flop.pwl(0, [(1.0, 1, 0.1), (0.5, 1, 0.1)])
 
 
 def test_missing_waveforms_of_a_run_fail(tmp_path, monkeypatch):
     from sprig import draw
 
-    monkeypatch.setattr(sequential, "run_ngspice", lambda *args, **kwargs: None)
-    sim = sequential.Simulator(FLOP, "cells/sp_dfrbp4_1.spice", {"name": "typ", "process": "tt", "vdd": VDD,
-                                                                  "temp": 25}, draw.kit_root(), tmp_path, 0.0234)
-    bench = sequential.leakage_bench(FLOP, "s0", sequential.LEAKAGE_STATES[0], 0.001)
+    monkeypatch.setattr(flop, "run_ngspice", lambda *args, **kwargs: None)
+    sim = flop.Simulator(FLOP, "cells/sp_dfrbp4_1.spice", {"name": "typ", "process": "tt", "vdd": VDD, "temp": 25},
+                         draw.kit_root(), tmp_path)
+    bench = flop_tables.leakage_bench(FLOP, "s0", flop_tables.LEAKAGE_STATES[0], 0.001)
     with pytest.raises(waves.WaveError, match="no waveforms"):
         sim.run("leakage", [bench], 10.0, 1.0)
 
 
 def test_table_sequence_moves_q_where_expected():
-    events, stop = sequential.timeline(0.1)
-    moving_events = [event.label for event in events if event.moves]
-    assert moving_events == ["rise_a", "fall", "rise_b", "clear_high", "rise_c", "clear_low"]
+    events, stop = flop_tables.timeline(FLOP, 0.1, 0.3)
+    moving_events = [(event.label, event.moves) for event in events if event.moves]
+    assert moving_events == [("rise_a", [0, 1, 2, 3]), ("fall", [0, 1, 2, 3]), ("rise_b", [0, 1, 2, 3]),
+                             ("clear_all", [0, 1, 2, 3]),
+                             ("set_0", [0, 1]), ("clear_high_0", [0, 1]), ("rise_c_0", [0, 1]),
+                             ("clear_low_0", [0, 1]),
+                             ("set_1", [2, 3]), ("clear_high_1", [2, 3]), ("rise_c_1", [2, 3]),
+                             ("clear_low_1", [2, 3])]
     assert all(later.start >= earlier.until for earlier, later in zip(events, events[1:]))
     assert stop == events[-1].until
+
+
+def test_table_sequence_keeps_d_where_each_clear_needs_it():
+    """Replay the sequence on a logic model of the cell: each group clears from Q high, the others low"""
+    data, stored, clock, clear = [1] * 4, [0] * 4, 0, 0
+    for label, pin, level, bits, moves in flop_tables.sequence(FLOP):
+        before = list(stored)
+        if pin == "data":
+            for bit in bits:
+                data[bit] = level
+        elif pin == "clock":
+            if level and not clock and clear:
+                stored = list(data)
+            clock = level
+        else:
+            clear = level
+            if not level:
+                stored = [0] * 4
+        changed = [bit for bit in range(4) if stored[bit] != before[bit]]
+        assert changed == moves, label
+        if label.startswith("clear_") and label != "clear_all":
+            group = FLOP.groups()[int(label[-1])]
+            assert [before[bit] for bit in range(4)] == [int(bit in group) for bit in range(4)], label
+
+
+@pytest.mark.parametrize("bits, groups", [(4, [[0, 1], [2, 3]]), (2, [[0], [1]]), (1, [[0]])])
+def test_clear_groups_take_half_the_bits(bits, groups):
+    pins = {"CLK": "INPUT", "RESET_B": "INPUT"}
+    for bit in range(bits):
+        pins.update({f"D{bit}": "INPUT", f"Q{bit}": "OUTPUT", f"Q_N{bit}": "OUTPUT"})
+    cell = flop.Flop.of("probe", pins, {"clock": "CLK", "clear": "RESET_B",
+                                        "bits": [(f"D{b}", f"Q{b}", f"Q_N{b}") for b in range(bits)]})
+    assert cell.groups() == groups
+
+
+@pytest.mark.parametrize("bits, plans", [(4, [[0, 1, 2, 3], [4, 5, 6, 6]]), (1, [[j] for j in range(7)])])
+def test_every_load_is_carried_in_every_slew(bits, plans):
+    pins = {"CLK": "INPUT", "RESET_B": "INPUT"}
+    for bit in range(bits):
+        pins.update({f"D{bit}": "INPUT", f"Q{bit}": "OUTPUT", f"Q_N{bit}": "OUTPUT"})
+    cell = flop.Flop.of("probe", pins, {"clock": "CLK", "clear": "RESET_B",
+                                        "bits": [(f"D{b}", f"Q{b}", f"Q_N{b}") for b in range(bits)]})
+    assert flop_tables.layout(cell, LOADS) == plans
+    for slew in range(7):
+        carried = {load for plan in plans for load in flop_tables.loads_at(plan, slew)}
+        assert carried == set(range(7))
+
+
+def fake_run(slew_index, bit_loads, delays):
+    """A measured instance whose Q0 to Q3 rise at rise_a with the given delays, in ps"""
+    events, _ = flop_tables.timeline(FLOP, 0.1, 0.3)
+    run = flop_tables.Run(slew_index, events, bit_loads)
+    run.energy = {event.label: 1e-14 for event in events}
+    for bit, (_, q, qn) in enumerate(FLOP.bits):
+        for label in [e.label for e in events if e.moves]:
+            for pin in (q, qn):
+                run.edges[(pin, label)] = {"delay": 1e-10, "slew": 5e-11}
+        run.edges[(q, "rise_a")] = {"delay": delays[bit] * 1e-12, "slew": 6e-11}
+    return run
+
+
+@pytest.mark.parametrize("delays, slower", [((300, 310, 320, 330), 3), ((300, 340, 320, 330), 1)])
+def test_a_load_carried_twice_keeps_its_slower_sample(delays, slower):
+    runs = [fake_run(0, [4, 6, 5, 6], delays)]
+    samples = flop_tables.samples_at(FLOP, runs, 0, 6, "{q}", lambda b: [("rise_a", True)], LOADS, VDD)
+    assert sorted(sample["bit"] for sample in samples) == [1, 3]
+    assert flop.slowest_sample(samples)["bit"] == slower
+
+
+def test_a_grid_point_that_no_bit_carried_is_an_error():
+    runs = [fake_run(0, [0, 1, 2, 3], (300, 300, 300, 300))]
+    with pytest.raises(CharError, match="no sample"):
+        flop_tables.samples_at(FLOP, runs, 0, 5, "{q}", lambda b: [("rise_a", True)], LOADS, VDD)
+
+
+def test_clear_notes_name_the_bits_that_move_and_those_held_low():
+    assert flop_tables.clear_state(FLOP, 1) == "timed with Q0 and Q1 clearing and Q2, Q3 already low"
+    assert flop_tables.clear_state(FLOP, 3) == "timed with Q2 and Q3 clearing and Q0, Q1 already low"
+
+
+def test_references_take_the_table_entry_or_the_line_between_two():
+    table = [[0.1 * (i + 1)] + [9.0] * 6 for i in range(7)]
+    arcs = [{"output": q, "type": kind, "cell_rise": table, "cell_fall": table}
+            for _, q, _ in FLOP.bits for kind in ("rising_edge", "clear")]
+    slews = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+    found = flop_tables.references(FLOP, arcs, slews, [0.0186, 0.51636])
+    assert found["rise"][0] == [pytest.approx(0.1)] * 4
+    share = (0.51636 - 0.3294) / (0.6408 - 0.3294)
+    assert found["fall"][1][2] == pytest.approx(0.4 + 0.1 * share)
+    with pytest.raises(CharError, match="outside"):
+        flop_tables.references(FLOP, arcs, slews, [3.0])
 
 
 @pytest.mark.parametrize("ours, theirs, fine", [(0.236, 0.2475, True), (0.236, 0.2490, False),
@@ -220,20 +457,20 @@ def test_crosscheck_bound(ours, theirs, fine):
 # Liberty and model
 
 def synthetic_result():
-    slews, loads = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], [0.001, 0.0234, 0.039, 0.0648,
-                                                                                  0.108, 0.18, 0.3]
+    slews, loads = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], LOADS
     checks = [0.0186, 0.51636, 1.263, 2.5074]
     delay = [[0.2 + 0.1 * i + 3 * load for load in loads] for i in range(7)]
     grid = [[0.05 * i - 0.02 * j for j in range(4)] for i in range(4)]
     arcs = []
-    for _, q, qn in FLOP.bits:
+    for bit, (_, q, qn) in enumerate(FLOP.bits):
         for pin in (q, qn):
             arcs.append({"related": "CLK", "output": pin, "type": "rising_edge", "sense": "non_unate",
                          **{key: delay for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
                                                    "rise_power", "fall_power")}})
-        arcs.append({"related": "RESET_B", "output": q, "type": "clear", "sense": "positive_unate",
+        note = flop_tables.clear_state(FLOP, bit)
+        arcs.append({"related": "RESET_B", "output": q, "type": "clear", "sense": "positive_unate", "note": note,
                      "cell_fall": delay, "fall_transition": delay, "fall_power": delay})
-        arcs.append({"related": "RESET_B", "output": qn, "type": "preset", "sense": "negative_unate",
+        arcs.append({"related": "RESET_B", "output": qn, "type": "preset", "sense": "negative_unate", "note": note,
                      "cell_rise": delay, "rise_transition": delay, "rise_power": delay})
     constraints = []
     for data, _, _ in FLOP.bits:
@@ -280,6 +517,13 @@ def test_liberty_of_a_flop_reads_back(tmp_path):
     d1 = cell.get_group("pin", "D1")
     setup = next(t for t in d1.get_groups("timing") if str(t["timing_type"]) == "setup_rising")
     assert setup.get_group("rise_constraint").get_array("values")[2][1] == pytest.approx(0.08)
+
+
+def test_liberty_says_which_bits_move_with_each_clear(tmp_path):
+    text = write_library(synthetic_result(), tmp_path).read_text()
+    assert text.count("timed with Q0 and Q1 clearing and Q2, Q3 already low */") == 4
+    assert "/* RESET_B to Q_N2 timed with Q2 and Q3 clearing" in text
+    assert text.count("timed with Q2 and Q3 clearing and Q0, Q1 already low */") == 4
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -345,39 +589,13 @@ def test_netlist_defaults_to_the_extracted_one_and_takes_a_pattern():
     assert netlist_path("cells/{cell}.spice", "sp_dfrbp4_1", "build") == Path("cells/sp_dfrbp4_1.spice")
 
 
-def test_an_earlier_result_that_is_missing_or_garbled_fails(tmp_path):
-    from sprig.cli import earlier_values
+def test_char_takes_no_start_from_a_committed_liberty():
+    from sprig import cli
 
-    corner = {"name": "typ_1p20V_25C"}
-    pattern = str(tmp_path / "{cell}" / "{corner}.json")
-    with pytest.raises(CharError, match="no earlier result"):
-        earlier_values(pattern, "sp_dfrbp4_1", corner)
-    (tmp_path / "sp_dfrbp4_1").mkdir()
-    (tmp_path / "sp_dfrbp4_1" / "typ_1p20V_25C.json").write_text('{"cell": "sp_dfrbp4_1"}')
-    with pytest.raises(CharError, match="no bisected values"):
-        earlier_values(pattern, "sp_dfrbp4_1", corner)
-    assert earlier_values("", "sp_dfrbp4_1", corner) is None
-
-
-def test_a_start_without_every_search_fails():
-    stub = constraints_stub()
-    stub.reference = {"rise": [[0.3, 0.3, 0.3, 0.3]]}
-    stub.targets = [sequential.Target("recovery (0,0)", ("recovery", 0, 0), 0, 0.0, 1.0),
-                    sequential.Target("removal (0,0)", ("removal", 0, 0), 0, 0.0, 1.0)]
-    with pytest.raises(CharError, match="no removal"):
-        stub._start_from({"recovery (0,0)": 0.1}, 0.3)
-    stub._start_from({"recovery (0,0)": 0.1, "removal (0,0)": -0.2}, 0.2)
-    assert stub.targets[1].low == pytest.approx(-0.3 - 0.01 - 0.05 * 0.3)
-
-
-def test_removal_drives_only_its_active_bit_and_recovery_every_bit():
-    reference = {q: (0.3, 0.3) for _, q, _ in FLOP.bits}
-    removal = sequential.recovery_plan(FLOP, "removal", -0.1, 0.1, 0.1, reference, active=2)
-    assert [removal.inputs[pin][0] for pin in FLOP.data] == [0, 0, 1, 0]
-    assert not any(check.moves for check in removal.checks)
-    recovery = sequential.recovery_plan(FLOP, "recovery", 0.1, 0.1, 0.1, reference, active=2)
-    assert [recovery.inputs[pin][0] for pin in FLOP.data] == [1, 1, 1, 1]
-    assert all(check.moves and check.high for check in recovery.checks)
+    with pytest.raises(SystemExit):
+        cli.main(["char", "--cold", "sp_dfrbp4_1"])
+    with pytest.raises(SystemExit):
+        cli.main(["char", "--start", "lib/sprig_typ_1p20V_25C.lib", "sp_dfrbp4_1"])
 
 
 def test_data_pin_power_is_split_by_state(tmp_path):
@@ -394,251 +612,14 @@ def test_data_pin_power_is_split_by_state(tmp_path):
     assert "rise_capacitance_range (0.001, 0.0017);" in write_library(result, tmp_path).read_text()
 
 
-# seeds from a Liberty of the same corner
-
-CHECK_SLEWS = [0.0186, 0.51636, 1.263, 2.5074]
-SEEDED_TYPES = {("setup_rising", "rise_constraint"): 0.1, ("setup_rising", "fall_constraint"): 0.2,
-                ("hold_rising", "rise_constraint"): -0.1, ("hold_rising", "fall_constraint"): -0.2,
-                ("recovery_rising", "rise_constraint"): 0.3, ("removal_rising", "rise_constraint"): -0.3}
-
-
-def seeded_result():
-    """The synthetic result with a table of its own for every constraint"""
-    result = synthetic_result()
-    for check in result["constraints"]:
-        for key in ("rise_constraint", "fall_constraint"):
-            if key not in check:
-                continue
-            if check["type"] == "min_pulse_width":
-                base = {("CLK", "rise_constraint"): 0.11, ("CLK", "fall_constraint"): 0.12}.get((check["pin"], key),
-                                                                                                0.09)
-                check[key] = [round(base + 0.1 * i, 6) for i in range(4)]
-            else:
-                base = SEEDED_TYPES[(check["type"], key)]
-                check[key] = [[round(base + 0.01 * i + 0.001 * j, 6) for j in range(4)] for i in range(4)]
-    return result
-
-
-def planned_stub():
-    """Constraints with their targets planned, and no simulator"""
-    stub = constraints_stub()
-    stub.slews = CHECK_SLEWS
-    stub.ramps = [sequential.ramp(slew) for slew in CHECK_SLEWS]
-    stub.reference = {"rise": [[0.3] * 4 for _ in CHECK_SLEWS]}
-    stub.targets = []
-    stub.steps = 0
-    stub.log = lambda text: print(text)
-    stub._plan_targets()
-    return stub
-
-
-def stub_run(stub, boundaries, calls=None):
-    """Bisect the stub's targets against a check that passes at and above each boundary"""
-    def simulate(searches, wanted):
-        stub.steps += 1
-        outcomes = {(index, value): value >= boundaries[stub.targets[index].name] for index, value in wanted}
-        if calls is not None:
-            calls.append(sorted(outcomes.items()))
-        return outcomes
-
-    stub.simulate = simulate
-    return stub.run()
-
-
-def liberty_text(stub, found, tmp_path, name="flop.lib"):
-    result = synthetic_result()
-    result["constraints"] = stub.tables(found)
-    path = write_library(result, tmp_path)
-    return path.rename(tmp_path / name)
-
-
-def seeds_from(path):
-    return sequential.seeds_of(FLOP, sequential.read_constraints(path, Dfrbp4.NAME, CHECK_SLEWS), len(CHECK_SLEWS))
-
-
-def test_seeds_come_from_the_constraint_tables_of_a_liberty(tmp_path):
-    seeds = seeds_from(write_library(seeded_result(), tmp_path))
-    assert seeds["setup_rise (2,1) bit 1"] == pytest.approx(0.121)
-    assert seeds["setup_fall (0,3) bit 2"] == pytest.approx(0.203)
-    assert seeds["hold_rise (1,1) bit 0"] == pytest.approx(-0.089)
-    assert seeds["hold_fall (3,0) bit 3"] == pytest.approx(-0.17)
-    assert seeds["recovery (3,2)"] == pytest.approx(0.332)
-    assert seeds["removal (1,0)"] == pytest.approx(-0.29)
-    assert seeds["clock_high pulse (1)"] == pytest.approx(0.21)
-    assert seeds["clock_low pulse (2)"] == pytest.approx(0.32)
-    assert seeds["clear_low pulse (3)"] == seeds["clear_high pulse (3)"] == pytest.approx(0.39)
-    names = [target.name for target in planned_stub().targets]
-    assert len(names) == 112
-    assert all(name in seeds for name in names)
-
-
-def test_a_seed_that_still_holds_ends_in_one_step_on_itself(tmp_path):
-    stub = planned_stub()
-    seeds = seeds_from(write_library(seeded_result(), tmp_path))
-    stub._seed_from(seeds)
-    assert all(target.high - target.low == pytest.approx(bisect.RESOLUTION_NS) for target in stub.targets)
-    calls = []
-    found = stub_run(stub, {target.name: seeds[target.name] - 0.0007 for target in stub.targets}, calls)
-    assert len(calls) == 1
-    assert all(found[name] == seeds[name] for name in found)
-
-
-@pytest.mark.parametrize("offset_ns", [0.031, 0.0021, -0.0027, -0.183, 1.5, -1.2])
-def test_a_wrong_seed_moves_its_bracket_and_still_proves_both_ends(tmp_path, offset_ns):
-    stub = planned_stub()
-    seeds = seeds_from(write_library(seeded_result(), tmp_path))
-    stub._seed_from(seeds)
-    boundaries = {target.name: seeds[target.name] - 0.0007 for target in stub.targets}
-    wrong = "setup_fall (1,2) bit 2"
-    boundaries[wrong] += offset_ns
-    calls = []
-    found = stub_run(stub, boundaries, calls)
-    tried = [(value, passed) for call in calls for (index, value), passed in call
-             if stub.targets[index].name == wrong]
-    assert boundaries[wrong] <= found[wrong] <= boundaries[wrong] + bisect.RESOLUTION_NS
-    assert (found[wrong], True) in tried
-    assert any(not passed and found[wrong] - value <= bisect.RESOLUTION_NS + 1e-12 for value, passed in tried)
-    assert len(calls) > 1
-    assert all(found[name] == seeds[name] for name in found if name != wrong)
-
-
-def test_a_seed_beyond_every_move_is_an_error(tmp_path):
-    stub = planned_stub()
-    seeds = seeds_from(write_library(seeded_result(), tmp_path))
-    stub._seed_from(seeds)
-    boundaries = {target.name: seeds[target.name] - 0.0007 for target in stub.targets}
-    boundaries["removal (2,2)"] += 3.0
-    with pytest.raises(bisect.BisectError, match="removal \\(2,2\\): never passes"):
-        stub_run(stub, boundaries)
-
-
-def cold_boundaries(stub):
-    """Boundaries inside or near each first guess, the lesser clear pulse well below the greater"""
-    boundaries = {target.name: (target.low + target.high) / 2 + 0.0123 for target in stub.targets}
-    for i in range(len(CHECK_SLEWS)):
-        boundaries[f"clear_low pulse ({i})"] = boundaries[f"clear_high pulse ({i})"] - 0.05 - 0.04 * i
-    return boundaries
-
-
-def test_a_run_seeded_from_its_own_liberty_writes_the_same_liberty(tmp_path):
-    cold = planned_stub()
-    boundaries = cold_boundaries(cold)
-    first = liberty_text(cold, stub_run(cold, boundaries), tmp_path, "first.lib")
-
-    seeded = planned_stub()
-    seeded._seed_from(seeds_from(first))
-    calls = []
-    second = liberty_text(seeded, stub_run(seeded, boundaries, calls), tmp_path, "second.lib")
-    assert second.read_text() == first.read_text()
-    # only the lesser clear pulses, which the Liberty does not hold, take more than one step
-    late = {seeded.targets[index].name for call in calls[1:] for (index, _), _ in call}
-    assert late == {f"clear_low pulse ({i})" for i in range(len(CHECK_SLEWS))}
-
-
-def test_two_runs_from_the_same_seeds_try_the_same_values(tmp_path):
-    seeds = seeds_from(write_library(seeded_result(), tmp_path))
-    trials = []
-    for _ in range(2):
-        stub = planned_stub()
-        stub._seed_from(seeds)
-        boundaries = {target.name: seeds[target.name] + 0.013 * (index % 3 - 1)
-                      for index, target in enumerate(stub.targets)}
-        calls = []
-        found = stub_run(stub, boundaries, calls)
-        trials.append((calls, found))
-    assert trials[0] == trials[1]
-
-
-def start_of(tmp_path, text=None, pattern="", cold=False):
-    from sprig.cli import flop_start
-
-    committed = tmp_path / "committed.lib"
-    if text is not None:
-        committed.write_text(text)
-    return flop_start(pattern, cold, Dfrbp4.NAME, {"name": "typ_1p20V_25C"}, FLOP, CHECK_SLEWS, committed)
-
-
-def test_the_committed_liberty_seeds_the_searches(tmp_path):
-    text = write_library(seeded_result(), tmp_path).read_text()
-    start = start_of(tmp_path, text)
-    assert start.seeds["recovery (3,2)"] == pytest.approx(0.332)
-    assert start.earlier is None
-    assert "committed.lib" in start.source
-    assert start_of(tmp_path, text, cold=True).seeds is None
-
-
-def test_a_liberty_without_the_cell_starts_cold(tmp_path):
-    text = write_library(seeded_result(), tmp_path).read_text().replace(f"cell ({Dfrbp4.NAME})", "cell (sp_other_1)")
-    start = start_of(tmp_path, text)
-    assert start.seeds is None and start.earlier is None
-    assert f"holds no {Dfrbp4.NAME}" in start.source
-    missing = start_of(tmp_path / "nowhere")
-    assert missing.seeds is None and "there is no" in missing.source
-
-
-def test_a_start_liberty_without_the_cell_fails(tmp_path):
-    path = tmp_path / "other.lib"
-    path.write_text(write_library(seeded_result(), tmp_path).read_text().replace(f"cell ({Dfrbp4.NAME})",
-                                                                                 "cell (sp_other_1)"))
-    with pytest.raises(CharError, match="holds no"):
-        start_of(tmp_path, pattern=str(path))
-    with pytest.raises(CharError, match="cannot read"):
-        start_of(tmp_path, pattern=str(tmp_path / "none.lib"))
-
-
-@pytest.mark.parametrize("damage, message", [
-    (lambda text: text[:len(text) // 2], "cannot parse"),
-    (lambda text: text.replace("timing_type : removal_rising;", "timing_type : removal_falling;"),
-     "no rise_constraint of removal_rising on RESET_B"),
-    (lambda text: text.replace('index_1 ("0.0186, 0.51636, 1.263, 2.5074")',
-                               'index_1 ("0.0186, 0.5, 1.263, 2.5074")'), "not at the constraint slews"),
-    (lambda text: text.replace('"0.09, 0.19, 0.29, 0.39"', '"0.09, 0.19, 0.29"'), "is 1 by 3, not 1 by 4"),
-    (lambda text: text.replace("0.121, 0.122", "0.121, nan"), "not finite"),
-])
-def test_a_garbled_liberty_fails(tmp_path, damage, message):
-    text = write_library(seeded_result(), tmp_path).read_text()
-    garbled = damage(text)
-    assert garbled != text
-    with pytest.raises(CharError, match=message):
-        start_of(tmp_path, garbled)
-    path = tmp_path / "start.lib"
-    path.write_text(garbled)
-    with pytest.raises(CharError, match=message):
-        start_of(tmp_path, pattern=str(path))
-
-
-def test_char_hands_the_committed_seeds_to_the_characteriser(tmp_path, monkeypatch, capsys):
-    from sprig import cli, template
-
-    class Stop(Exception):
-        pass
-
-    seen = {}
-
-    def stub(*args, start=None, **kwargs):
-        seen["start"] = start
-        raise Stop
-
-    corner = cli.corners("typ", template.load())[0]
-    (tmp_path / "lib").mkdir()
-    write_library(seeded_result(), tmp_path).rename(tmp_path / "lib" / f"sprig_{corner['name']}.lib")
-    monkeypatch.setattr(cli, "ROOT", tmp_path)
-    monkeypatch.setattr(cli.char_sequential, "characterise", stub)
-    with pytest.raises(Stop):
-        cli.characterise_one(Dfrbp4.NAME, corner, str(tmp_path / "build"))
-    assert seen["start"].seeds["removal (2,3)"] == pytest.approx(-0.277)
-    assert f"constraints will start from {tmp_path}/lib/sprig_{corner['name']}.lib" in capsys.readouterr().out
-
-
 # a cell with fewer bits than setup and hold kinds
 @pytest.mark.parametrize("bits", [1, 3])
 def test_flop_with_too_few_bits_fails_before_its_searches(bits):
-    stub = sequential.Constraints.__new__(sequential.Constraints)
+    stub = flop_constraints.Constraints.__new__(flop_constraints.Constraints)
     pins = {"D": "INPUT", "CLK": "INPUT", "RESET_B": "INPUT", "Q": "OUTPUT", "Q_N": "OUTPUT"}
-    stub.flop = sequential.Flop.of("probe", pins, {"clock": "CLK", "clear": "RESET_B",
-                                                   "bits": [("D", "Q", "Q_N")] * bits})
+    stub.flop = flop.Flop.of("probe", pins, {"clock": "CLK", "clear": "RESET_B", "bits": [("D", "Q", "Q_N")] * bits})
     stub.slews = [0.0186]
-    stub.ramps = [sequential.ramp(0.0186)]
+    stub.ramps = [flop.ramp(0.0186)]
     stub.reference = {"rise": [[0.3]]}
     stub.targets = []
     with pytest.raises(CharError, match=f"{bits} bits time only {bits} of the 4"):

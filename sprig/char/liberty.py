@@ -303,6 +303,8 @@ def sequential_group(result, area, pins, sequential, notes=None):
                   f"      max_capacitance : {number(loads[-1])};"]
         arcs = [arc for arc in result["arcs"] if arc["output"] == pin]
         for arc in arcs:
+            if arc.get("note"):
+                lines.append(f"      /* {arc['related']} to {pin} {arc['note']} */")
             lines += ["      timing () {", f'        related_pin : "{arc["related"]}";',
                       f"        timing_sense : {arc['sense']};", f"        timing_type : {arc['type']};"]
             for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):

@@ -94,25 +94,39 @@ the smallest load of the grid (0.001 pF), and the Liberty says so in a comment o
 
 ### Flip-flops
 
-A flip-flop is characterised in three parts, each bit of the cell in every transient:
+A flip-flop is characterised in three parts, with every bit of the cell in each transient:
 
 | Part | Method |
 |---|---|
-| Delay tables | for each input slew, one transient per load with a sequence of 16 edges that moves every bit together: CLK to Q and Q_N both ways, and RESET_B to Q and Q_N with CLK low and with CLK high; each arc keeps its slowest sample |
-| Constraints | setup and hold of each D, recovery and removal of RESET_B against CLK, and the minimum pulse widths of CLK (high and low) and RESET_B (low), by bisection to 2 ps on the kit's 4 by 4 constraint grid (0.0186, 0.51636, 1.263 and 2.5074 ns for the constrained and the clock edge) |
-| Pins | capacitance as charge over swing at the second slew and the smallest load, the clock's energy with D held, the data pins' energy split by `when` (CLK low, CLK high, cleared), and leakage in 7 states after 400 ns of quiet |
+| Delay tables | for each input slew, one transient for each group of four loads, one load on each bit, with a sequence of 35 edges: CLK to Q and Q_N both ways with every bit moving, and RESET_B to Q and Q_N with CLK low and with CLK high for each half of the bits, the other half holding Q low; each arc keeps its slowest sample |
+| Constraints | setup and hold of each D, recovery and removal of RESET_B against CLK, and the minimum pulse widths of CLK (high and low) and RESET_B (low), each found to 2 ps on the kit's 4 by 4 constraint grid (0.0186, 0.51636, 1.263 and 2.5074 ns for the constrained and the clock edge) |
+| Pins | capacitance as charge over swing at the second slew, the clock's energy with D held, the data pins' energy split by `when` (CLK low, CLK high, cleared), and leakage in 7 states after 400 ns of quiet |
+
+The bits of a cell share one table for each arc. Each entry is measured on the bit that carried that load in
+its transient, and a load carried by two bits keeps the slower one. Output loads turn between the bits from
+one slew to the next. The energy of an edge is shared equally by the outputs that it moves, whatever their
+loads, and the CV2 of each load that the supply charged is taken off first. Each RESET_B arc is timed with
+half of the bits clearing (bits 0 and 1, or bits 2 and 3) and the others already low, and the Liberty says so
+in a comment above the arc. The clear of every bit at once is measured in the same transients and given in
+the datasheet.
 
 A constraint holds where clock-to-Q (or clear-to-Q) is pushed out by at most 10% of its delay with ample
 margin and Q ends within 10% of VDD from its rail; a removal holds while Q stays within 10% of VDD from 0.
-Every search of every grid point advances one step at a time, with one transient per grid point and step: the
-four bits of each instance carry four different searches, rotated so that each bit meets each kind, and every
-bit therefore shares one table per constraint. A search starts from the value of the same cell and corner in
-the committed Liberty where there is one, on a bracket of 2 ps, and proves both ends. Where an end turns out
-wrong, the bracket widens to twice its width at a time, a bounded number of times, and a search that never
-sees both a pass and a fail stops the run. `sprig char --cold` starts every search from the characteriser's
-own first guesses instead. A seeded run does not give its seed back exactly: a few searches move by one 2 ps
-step, because the searches that share a transient share ngspice's time steps, so the rebuilt Liberty of
-sp_dfrbp4_1 differs from the committed one in a few constraint entries (listed in `signoff/pending`).
+Every trial is a segment of one long transient of one instance, which opens with a clock edge or a clear that
+sets a known state and closes with CLK low, and each step of the searches runs one such transient. The four
+bits of a setup and hold segment carry four kinds of search at one grid point, rotated so that each bit meets
+each kind, so every bit shares one table per constraint. A trial gives a measure as well as a pass or fail:
+the push-out as a share of the reference delay, or the largest excursion as a share of VDD. A search first
+tries the ends of a bracket around its guess, which comes from the cell's own clock-to-Q at the smallest slew
+in the same run. It then aims at the value where the measure reaches 10%, on a straight line through the
+logarithms of the two nearest measures, and tries a pair of values 2 ps apart around it, so that a pass and a
+fail 2 ps apart end the search. Where no line can be drawn, or two aimed steps in a row leave it open, the
+search halves its interval or moves its bracket. Where ngspice passes a value and fails one above it, the
+higher fail wins, so that the value found stays on the safe side. The clock-to-Q that sets the push-out comes
+from the delay tables at the smallest load, on a straight line between the two nearest slews for 0.51636 ns.
+
+The Liberty depends on the extracted netlist, the models and these settings alone: no search starts from a
+committed or earlier result, and two runs on the same sources give the same file.
 
 A cell needs at least four bits, one for each kind of setup and hold at every grid point. `sprig compare`
 therefore characterises the one-bit sg13g2_dfrbp_1 without constraints and takes its setup and hold from the
