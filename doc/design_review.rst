@@ -11,7 +11,9 @@ The architecture was then fixed as each row of the table below says.
 Every finding must be covered by a test or run in the project.
 Today sp_tgmux2_1, sp_xnx2_1, sp_dca_1 and sp_dfrbp4_1 are drawn, and ``signoff run signoff/central.toml`` runs the drawn checks (drc, abutment, lvs, pex, lef and original), the model checks (logic, liberty, arcs and rebuilt), the benches and the planted faults on them.
 Most covering tests depend on a later part of the work, and the last column names that part.
-When you change the architecture, the change goes through the same review and its findings are added to this table.
+When you change the architecture, the change goes through the same review, and its findings are added in a table of their own below.
+Faults found while the library is built and signed off go in the last table.
+Where ``signoff`` itself misjudges a figure, a check of the project's own covers the row.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -198,6 +200,66 @@ the schematics of that time, and ran short schematic simulations with sg13g2_buf
      - The schematic of sp_xnx2_1, whose pins reach the gates of its input inverters only; tests/test_xskew_crosscheck.py compares
        the bench's skew with the arcs (edge by edge as a listed miss in ``signoff/pending``).
 
+Review of the carry chain, characterisation and CI change
+---------------------------------------------------------
+
+A reviewer read the requirements, the plan and the project as it then stood, together with the change that
+adds a restoring inverter pair inside the longer stages, makes the carry chain rows a gate on the central run,
+lets the characteriser depend on its sources alone and sets a CI budget for the finished library. The
+budgets were recomputed from the measured runs.
+
+.. list-table:: Findings of the review of the carry chain, characterisation and CI change
+   :header-rows: 1
+   :widths: 14 27 8 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16 The gating rows time a chain that the block never builds
+     - The rows dca_chain_sta_rise and dca_chain_sta_fall read the plain chain of the chain study, 1.86 and 1.64 at the typical corner, and no restoring rule can move that chain.
+       The study's chain with a restoring pair reads 1.263, still above the bound of 1.25.
+       Most of the pair's gain came from OpenSTA timing the pair as slower (200.3 to 255.6 ps), not from ngspice timing the chain as faster (373.1 to 322.9 ps).
+     - high
+     - The rows read the longest carry chain of csla16_central as the generator builds it, from its tied first bit to the stage multiplexer and the buffer after it, and the plain chain is reported as a figure only (the architecture, section Block flow).
+       The chain of csla16 gets the same rows in the configuration of the further cells.
+       The bound stays at 1.25, so the cells must change to meet it, and the study of carry chains is a central-cell issue that comes before any further cell.
+     - The chain bench of the central configuration, once it reads the generated chain (not built yet).
+       Until then the rows read the plain chain and are listed misses.
+   * - R17 A cold flip-flop characterisation cannot fit its share
+     - Started cold, sp_dfrbp4_1 took 1939 s and 1968 s at the two corners, 65 core-minutes against a share of 8, and its delay tables alone took 10.8 to 14 core-minutes.
+       The first shares of characterisation added up to 42 core-minutes, above the 40 that the plan gave it.
+     - high
+     - A constraint search may start from a bracket computed in the same run from the cell's own delay tables, which keeps the result deterministic.
+       The shares add up to 100 core-minutes (the architecture, section CI).
+       The characteriser's speed is work of its own, and its share counts as met only once ``make bench-char`` has measured it.
+     - ``make bench-char`` and the CI run on 2 cores whose time each closing note gives (not built yet).
+       The characteriser is being reworked, and today the constraint searches of sp_dfrbp4_1 still start from the committed Liberty.
+   * - R18 The central cells are judged twice
+     - The central sign-off run alone took 80.3 core-minutes, 945 s of its 1202 s of wall time in the planted faults, against the 40 that the plan gave both runs.
+       A configuration of the further cells that listed all ten cells would run drc, lvs, logic, arcs, rebuilt and the benches of the central four again.
+       A fault re-runs its whole check over every cell of its configuration: one sp_dca_1 fault that named only the logic of sp_dca_1 still simulated the logic of sp_dfrbp4_1, in 410 s and 13.5 core-minutes.
+     - high
+     - Every cell is judged once (the architecture, section CI).
+       The configuration of the further cells holds the six further cells and csla16, each configuration has its own Liberty files, and each fault sits in the configuration of its cell.
+       If ``signoff`` cannot check a routed block whose cells are judged in another configuration, a pending row whose reason starts with tool: says so, and the share is set again from measured runs.
+     - The sign-off time table by check and fault (not built yet).
+   * - R19 The gate reads a verdict before the run that writes it
+     - ``make check`` runs the project's tests before the central sign-off run, so a gate written as a test finds no verdict on a clean clone, or that of an earlier run.
+       A central run that ends SIGNOFF OPEN exits with status 0, so a gate that follows the exit status would let the run of the further cells start.
+     - medium
+     - The gate is a step of ``make check`` between the two sign-off runs, and it reads the report that the central run of the same build wrote.
+       A missing or unreadable report fails the step, and its tests hold one case for each verdict (the architecture, section CI).
+     - The gate step between the two sign-off runs and its tests (not built yet).
+   * - R20 Clear arcs timed in another state than the check's
+     - At the slow corner, with an input slew of 0.3294 ns and 1 fF, the clear slew of Q1 of sp_dfrbp4_1 is 43.9 ps with all four bits clearing and 41.6 ps in the state that the arcs check simulates (D0 = 1, D1 = 1, D2 = 0, D3 = 0).
+       That is 5.6% and 2.3 ps apart, past 5% or 2 ps, so the central run could never pass.
+     - medium
+     - Each bit's RESET_B arcs are timed with fewer bits switching, in a state that agrees with the check's, and the datasheet gives the clear of all bits beside them (the architecture, section Characterisation).
+     - The arcs check of the central run, with each bit's RESET_B arcs timed in the arcs check's state (not built yet).
+       Until then the clear slew of Q1 is a listed miss.
+
 Found in use
 ------------
 
@@ -217,20 +279,29 @@ Found in use
      - Each width row states the drawn extent, the prBoundary width of the same site count plus 0.48 um.
        No site count changed, and the project's own prBoundary width check was removed.
      - The spec check of every ``signoff run``.
-   * - W2 XN timed with X unloaded
+   * - W2 A Liberty slew 30% low passes where the outputs load each other
+     - In a copy of the typical Liberty, the fall slew of sp_xnx2_1 from B to X with A low, at the seventh input slew (2.5074 ns) and the fifth load (0.108 pF), was scaled by 0.7 from 1.405 to 0.983 ns.
+       The arcs check of ``signoff run`` simulated that point and passed it, because X and XN load each other and the check accepts any value from XN at 1 fF to XN at the table's load (867.6 to 1406 ps).
+       The entry was one of eight mutants drawn at random, and six of them were caught.
+     - medium
+     - A pending row whose reason starts with tool: says what was seen, and a small check of the project's own stands in.
+       It re-simulates that entry by the characteriser's definition (both outputs at the table's load) and must fail on the scaled entry.
+     - The project's entry check and its tests, with the tool row central:tool:arcs_shared_outputs of the pending list.
+       On the built typical Liberty the entry reads 1405.0 ps in the table and 1404.9 ps in ngspice, and the scaled copy (983.5 ps) fails.
+   * - W5 XN timed with X unloaded
      - The characteriser timed each output of sp_xnx2_1 with 1 fF on the other. In the earlier circuit XN came from X through an inverter, so with one sp_dca_1
        on each output, as in the block, the Liberty put XN 32 ps at most behind X where the bench xskew_sp_xnx2_1 gives 100 ps at typ.
      - high
      - sp_xnx2_1 is characterised with X and XN at the same load of each table entry, as one sp_dca_1 loads both; its present circuit,
        whose outputs meet in the feedback pair, keeps that.
      - tests/test_xskew_crosscheck.py: the bench's lag of XN behind X at each of its eight edges against the Liberty arcs.
-   * - W3 A skew bench that passes a dead cell
+   * - W6 A skew bench that passes a dead cell
      - The bench xskew_sp_xnx2_1 counted crossings from the start of the run; where X never switched its measurements failed and it
        printed 0 ps of skew. A sizing sweep met this with a feedback pair strong enough to latch the pass core.
      - high
      - Each edge is timed from its own slot, and a crossing that is missing or later than its 2 ns slot leaves no skew_ps, which fails the row.
      - tests/test_xskew_bench.py: an output held low, and a crossing 2.1 ns late.
-   * - W4 Shared lines that stop at the outer bits
+   * - W7 Shared lines that stop at the outer bits
      - The Metal3 lines of CKN, CKP and RESET_B in sp_dfrbp4_1 first ran from the tap of bit 0 to the tap of bit 3, so the outputs of the
        inner bits lay under them and those of the outer bits did not. The inner bits were slower to Q, and the spread came to 4.9 ps at
        the slow corner, against the 5 ps of the spread row.

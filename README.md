@@ -134,7 +134,17 @@ The specification's limits are the locked files `signoff/central.limits.toml` an
 They are copies made with `rsync -rl --exclude pending` from the project's lock and are never edited here.
 
 Where `signoff` cannot judge a figure as the library needs, the pending row starts with `tool:` and a check of
-the project's own stands in. No such row is open today.
+the project's own stands in. One such row is open, `central:tool:arcs_shared_outputs`. Because X and XN of
+sp_xnx2_1 load each other, the arcs check accepts a slew of that cell anywhere between the other output at 1 fF
+and at the table's load, and it passed the fall slew from B to X with A low at 2.5074 ns and 0.108 pF scaled by
+0.7. `tests/test_entrycheck.py` covers the row. It re-simulates that entry by the characteriser's own
+definition, both outputs at the table's load, and passes within 5% or 2 ps, whichever is larger. You can run
+the same check on other entries of a combinational cell without paired inputs, where `when` fixes every other
+input, with index positions counted from 0:
+
+    build/venv/bin/python -m sprig.entrycheck build/lib/sprig_typ_1p20V_25C.lib sp_xnx2_1 B X fall_transition 6 4 --when '!A'
+
+It prints the table value against ngspice and exits with 0 for a pass, 1 for a fail and 2 where it cannot run.
 
 ## CI budget
 
@@ -171,7 +181,7 @@ cell may take and listed.
 
 | Path | Contents |
 |---|---|
-| sprig/ | the Python package: command line, template reader, drawing kit, PCells, view writers, characteriser, kit comparison |
+| sprig/ | the Python package: command line, template reader, drawing kit, PCells, view writers, characteriser, kit comparison, entry check |
 | tech/template.toml | row template numbers and corners |
 | cells/ | schematics (NAME.spice) and datasheets (NAME.md) |
 | benches/ | ngspice decks that `signoff` runs at both corners on the extracted netlists |

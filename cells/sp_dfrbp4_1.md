@@ -71,7 +71,7 @@ Each pin reaches a Via1 on a track crossing at y = 0.84 or 2.94 um with no Metal
 the cell's edge, so a router can take it on Metal2. The Metal2 of the tracks and the Metal3 lines are
 obstructions in the LEF. The Metal3 lines run the whole width of the cell, because lines that ended at the
 outer taps left the outer bits' outputs without Metal3 above them, and the inner bits were slower, which
-brought the spread to 4.9 ps at the slow corner (finding W4 of the design review).
+brought the spread to 4.9 ps at the slow corner (finding W7 of the design review).
 
 ## Results
 
