@@ -32,6 +32,9 @@ LOAD_PF = 0.01
 SMALL_LOAD_PF = 0.001
 PERIOD_NS = 6.0
 
+# keep the gear settings with which the datasheets' comparison tables were run
+OPTIONS = "method=gear trtol=0.2 reltol=1e-3 klu"
+
 
 class CompareError(Exception):
     pass
@@ -111,7 +114,7 @@ def deck(sprig, kit, corner, kit_root, netlists):
              f".lib {Path(kit_root) / deck_module.MODELS} {deck_module.SECTIONS[corner['process']]}",
              f".temp {corner['temp']}", f".param vdd={corner['vdd']}",
              f".param ramp={RAMP_SLEW_NS / deck_module.SLEW_SHARE}n half={PERIOD_NS / 2}n",
-             f".option {deck_module.OPTIONS}", "vhi hi 0 {vdd}"]
+             f".option {OPTIONS}", "vhi hi 0 {vdd}"]
     lines += [f".include {Path(path).resolve()}" for path in netlists.values()]
     vectors = []
     leakage = []

@@ -224,6 +224,13 @@ def test_deck_holds_every_arc_side_and_load():
     assert sum(line.startswith("tran ") for line in lines) == 7
     assert "mos_tt" in lines[1]
 
+    # the static instances sit in their own circuit, outside the transients
+    assert not any(line.startswith(("xq", "xp")) for line in lines)
+    assert lines.index(f"source {deck.STATIC}") > max(i for i, line in enumerate(lines) if line.startswith("tran "))
+    static = text.static_text().splitlines()
+    assert sum(line.startswith("xq") for line in static) == 8
+    assert sum(line.startswith("xp") for line in static) == 4
+
 
 def test_deck_of_a_netlist_without_the_cell_fails():
     from sprig.char import deck

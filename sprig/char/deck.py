@@ -11,8 +11,16 @@ MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi"]
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 
-# use gear integration with a tight truncation error, because the default let small delays drift by 20%
-OPTIONS = "method=gear trtol=0.2 reltol=1e-3 klu"
+# Use trapezoidal integration with a tight reltol. With reltol 1e-3, a fast output edge under a slow input
+# ramp got too few time points, and its slew read 7% high against a run with steps of at most 10 ps.
+OPTIONS = "method=trap trtol=1 chgtol=1e-15 reltol=1e-4 klu"
+
+# time steps
+STEP_NS = 0.05
+LARGEST_STEP_NS = 1.0
+
+# circuit of the static instances, which the session loads after the transients
+STATIC = "static.cir"
 
 # current drawn from a high output to find its source
 PROBE_UA = 1.0
@@ -56,13 +64,12 @@ def ramp_ns(slew_ns):
 
 
 def timing(slew_ns, settle_ns):
-    """Rising edge start, falling edge start, stop time and largest step, in ns"""
+    """Rising edge start, falling edge start and stop time, in ns"""
     ramp = ramp_ns(slew_ns)
     rise = 0.05
     fall = rise + ramp + settle_ns
     stop = fall + ramp + settle_ns
-    step = 0.05
-    return rise, fall, stop, step
+    return rise, fall, stop
 
 
 class Deck:
@@ -195,41 +202,49 @@ class Deck:
                 vectors.append(f"i(vj_{instance.name})")
         return vectors
 
-    def text(self):
+    def _header(self, title):
         corner = self.corner
-        slews = self.grid["slews_ns"]
-        settle = self.grid["settle_ns"]
-        rise, fall, _, _ = timing(slews[0], settle)
-        lines = [
-            f"characterisation of {self.cell} at {corner['name']}",
+        return [
+            title,
             f".lib {self.kit_root / MODELS} {SECTIONS[corner['process']]}",
             f".temp {corner['temp']}",
             f".param vdd={corner['vdd']}",
-            f".param ramp={ramp_ns(slews[0])}n rise={rise}n fall={fall}n",
             f".include {self.netlist.resolve()}",
             f".option {OPTIONS}",
-            "vhi hi 0 {vdd}",
         ]
+
+    def static_text(self):
+        """Leakage and probe instances, a circuit of their own so that the transients leave them out"""
+        lines = self._header(f"static instances of {self.cell} at {self.corner['name']}")
+        for index, state in enumerate(self.leakage_states):
+            lines += self._leakage(index, state)
+        for probe in self.probes:
+            lines += self._probe(*probe)
+        lines.append(".end")
+        return "\n".join(lines) + "\n"
+
+    def text(self):
+        slews = self.grid["slews_ns"]
+        settle = self.grid["settle_ns"]
+        rise, fall, _ = timing(slews[0], settle)
+        lines = self._header(f"characterisation of {self.cell} at {self.corner['name']}")
+        lines += [f".param ramp={ramp_ns(slews[0])}n rise={rise}n fall={fall}n", "vhi hi 0 {vdd}"]
 
         # arc instances
         for instance in self.instances:
             lines += self._instance(instance)
 
-        # leakage instances, one for each input state
-        for index, state in enumerate(self.leakage_states):
-            lines += self._leakage(index, state)
-        for probe in self.probes:
-            lines += self._probe(*probe)
-
         # one transient for each input slew
-        lines += [".control", "set wr_singlescale", "set wr_vecnames", "op",
-                  "wrdata leakage.txt " + " ".join(self.leakage_columns())]
+        lines += [".control", "set wr_singlescale", "set wr_vecnames"]
         vectors = " ".join(self.columns())
         for index, slew in enumerate(slews):
-            rise, fall, stop, step = timing(slew, settle)
+            rise, fall, stop = timing(slew, settle)
             if index:
                 lines += [f"alterparam ramp={ramp_ns(slew)}n", f"alterparam fall={fall}n", "reset"]
-            lines += [f"tran {step}n {stop}n", f"wrdata slew{index}.txt {vectors}"]
+            lines += [f"tran {STEP_NS}n {stop}n 0 {LARGEST_STEP_NS}n", f"wrdata slew{index}.txt {vectors}"]
+
+        # leakage in every state from the static circuit
+        lines += [f"source {STATIC}", "op", "wrdata leakage.txt " + " ".join(self.leakage_columns())]
         lines += [".endc", ".end"]
         return "\n".join(lines) + "\n"
 

@@ -20,11 +20,16 @@ class CharError(Exception):
     pass
 
 
-def run_ngspice(folder, deck_text, kit_root, limit_s=3600, stem="run"):
-    """Run deck_text as STEM.sp in folder; a deck other than run.sp writes its data files as STEM*.txt"""
+def run_ngspice(folder, deck_text, kit_root, limit_s=3600, stem="run", files=None):
+    """Run deck_text as STEM.sp in folder; a deck other than run.sp writes its data files as STEM*.txt
+
+    files maps the names of further files that the deck reads, such as a circuit it sources, to their text.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.txt" if stem == "run" else f"{stem}*.txt"):
         stale.unlink()
+    for name, text in (files or {}).items():
+        (folder / name).write_text(text)
     (folder / f"{stem}.sp").write_text(deck_text)
     (folder / ".spiceinit").write_text(deck_module.spiceinit(kit_root))
     with (folder / f"{stem}.log").open("w") as log:
@@ -65,7 +70,7 @@ def measure_edges(data, name, outputs, vdd, load_pf, slew_ns, settle_ns, leakage
     outputs maps each timed output to (positive, supplied): its sense, and whether the supply rather than an
     input charges its load when it rises. The energy of an edge is shared among the outputs that it moves.
     """
-    rise, fall, stop, _ = deck_module.timing(slew_ns, settle_ns)
+    rise, fall, stop = deck_module.timing(slew_ns, settle_ns)
     rise, fall, stop = rise * 1e-9, fall * 1e-9, stop * 1e-9
     time = data["time"]
     stimulus = data["stimulus"]
@@ -110,7 +115,7 @@ def characterise(cell, pins, functions, netlist, corner, grid, kit_root, folder,
     found = arcs_module.find(inputs, functions, pairs)
     deck = deck_module.Deck(cell, pins, functions, netlist, found, corner, grid, kit_root, pairs, shared)
     folder = Path(folder)
-    run_ngspice(folder, deck.text(), kit_root)
+    run_ngspice(folder, deck.text(), kit_root, files={deck_module.STATIC: deck.static_text()})
     vdd = float(corner["vdd"])
 
     # leakage in every legal input state

@@ -73,10 +73,12 @@ crossing or an output that has not settled stops the command, and nothing is wri
 | Pin capacitance | charge over swing at the smallest load and the second slew, the larger of the side states |
 | Internal power | supply energy per output edge, less leakage and less the load's CV2 where the supply charged the load |
 | Leakage states | every legal input state, from every source at VDD |
-| Simulator | gear integration with trtol 0.2, steps of at most 50 ps, 15 ns for each edge to settle (30 ns for sp_xnx2_1, whose restoring devices are small) |
+| Simulator | trapezoidal integration with trtol 1, reltol 1e-4 and chgtol 1e-15, steps of at most 1 ns, 15 ns for each edge to settle (30 ns for sp_xnx2_1, whose restoring devices are small) |
 
 Every cell and corner is one deck. It holds one instance for each arc, sensitising side state and load,
-each with its own supply and input source, and ngspice repeats the transient for each input slew. An arc
+each with its own supply and input source, and ngspice repeats the transient for each input slew. The
+leakage and probe instances form a second circuit, which the same session loads after the transients, so
+that they cost no time steps. An arc
 whose sense changes with the side state (the select of sp_tgmux2_1, either input of sp_xnx2_1) is split by
 `when`. The supply counts as charging a rising output when a small current drawn from that output in its
 final state comes from VDD and not from an input.
@@ -166,6 +168,19 @@ which is 26 core-minutes against the 10 that the table gives each 4-bit flip-flo
 runs of `make check` on 2026-12-19, characterisation at two corners took 0.9 to 1.3 core-minutes for
 sp_tgmux2_1, 2.7 to 3.0 for sp_xnx2_1 and 8.6 to 12 for sp_dca_1, which is over the 6 that a combinational
 cell may take and listed.
+
+On 2026-12-20 the characterisation of the three combinational cells at two corners was timed in the
+helper-comb worktree, with three runs at once on a shared machine, before and after the change to the
+settings above (CPU of the process and its ngspice runs):
+
+| Cell | Core-minutes before | Core-minutes after |
+|---|---|---|
+| sp_tgmux2_1 | 2.13 | 1.03 |
+| sp_xnx2_1 | 6.27 | 2.50 |
+| sp_dca_1 | 18.70 | 6.63 |
+
+The machine was loaded by other work during both runs, so the figures before are about twice those of
+2026-12-19.
 
 ## Repository
 
