@@ -353,10 +353,13 @@ def test_table_sequence_moves_q_where_expected():
     assert stop == events[-1].until
 
 
-def test_table_sequence_keeps_d_where_each_clear_needs_it():
+@pytest.mark.parametrize("full", [True, False])
+def test_table_sequence_keeps_d_where_each_clear_needs_it(full):
     """Replay the sequence on a logic model of the cell: each group clears from Q high, the others low"""
     data, stored, clock, clear = [1] * 4, [0] * 4, 0, 0
-    for label, pin, level, bits, moves in flop_tables.sequence(FLOP):
+    steps = flop_tables.sequence(FLOP, full)
+    assert len(steps) == (35 if full else 29)
+    for label, pin, level, bits, moves in steps:
         before = list(stored)
         if pin == "data":
             for bit in bits:

@@ -9,11 +9,12 @@ from sprig.char import deck as deck_module
 from sprig.char import waves
 from sprig.char.run import CharError, run_ngspice
 
-# Use trapezoidal integration with a tight truncation error. Against a run with reltol 1e-4 and 10 ps steps it
-# kept every delay of the table sequence within 0.8 ps and every slew within 1.3 ps, closer than gear with the
-# same tolerances, in three quarters of the time. The charge tolerance stays below the default 10 fC, because a
-# 1 fF load holds only 1.2 fC and the default let the step pass over a whole output edge.
-OPTIONS = "method=trap trtol=1 chgtol=1e-15 reltol=1e-3 klu"
+# Use gear integration with a tight truncation error. The charge tolerance stays below the default 10 fC,
+# because a 1 fF load holds only 1.2 fC and the default let the step pass over a whole output edge. Against a
+# run with reltol 1e-4 and 10 ps steps these settings kept every delay of the table sequence within 1.5 ps.
+# Trapezoidal integration was closer and faster, but it stopped with a time step too small on a 0.3 pF output
+# at the slowest ramp.
+OPTIONS = "method=gear trtol=1 chgtol=1e-15 reltol=1e-3 klu"
 
 # largest transient step, in ns; the ramps' breakpoints still force small steps at every edge
 STEP_NS = 0.5

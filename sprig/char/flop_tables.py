@@ -59,11 +59,16 @@ class Event:
     until: float = 0.0
 
 
-def sequence(flop):
+# edges that only the pin figures need, left out of every instance but the first of a slew
+PIN_ONLY = ("clock_rise", "clock_fall_c", "data_fall_high", "data_rise_high", "data_fall_clear", "data_rise_clear")
+
+
+def sequence(flop, full=True):
     """Input edges in order: CLK, RESET_B and every D start at 0, 0 and 1
 
     The clock arcs are timed with every bit moving. Each clear arc is timed with one group of bits moving and
-    the others holding Q low, and the clear of every bit at once is kept for the datasheet.
+    the others holding Q low, and the clear of every bit at once is kept for the datasheet. Without full, the
+    edges that only the pin figures need are left out.
     """
     every = list(range(len(flop.bits)))
     steps = [
@@ -103,15 +108,15 @@ def sequence(flop):
             (f"clear_low_{number}", "clear", 0, [], group),
         ]
     steps += [("data_fall_clear", "data", 0, high, []), ("data_rise_clear", "data", 1, every, [])]
-    return steps
+    return steps if full else [step for step in steps if step[0] not in PIN_ONLY]
 
 
-def timeline(flop, ramp_ns, largest_pf):
+def timeline(flop, ramp_ns, largest_pf, full=True):
     """Events of the table sequence at one ramp and largest load, and the stop time"""
     events = []
     start = 0.1
     settle = OUTPUT_SETTLE_NS + OUTPUT_SETTLE_NS_PER_PF * largest_pf
-    for label, pin, level, data, moves in sequence(flop):
+    for label, pin, level, data, moves in sequence(flop, full):
         event = Event(label, pin, level, data, moves, start + ramp_ns / 2, start, start + ramp_ns)
         event.until = event.end + (settle if moves else QUIET_SETTLE_NS)
         events.append(event)
@@ -254,7 +259,7 @@ def characterise_tables(sim, slews, loads, leakage_watts, log=print):
     for index, slew in enumerate(slews):
         for number, plan in enumerate(plans):
             bit_loads = loads_at(plan, index)
-            events, stop = timeline(flop, ramp(slew), max(loads[j] for j in bit_loads))
+            events, stop = timeline(flop, ramp(slew), max(loads[j] for j in bit_loads), full=not number)
             bench = table_bench(flop, "t", events, bit_loads, loads)
             started = time.monotonic()
             data = sim.run(f"table{index}_{number}", [bench], stop)
@@ -269,10 +274,11 @@ def characterise_tables(sim, slews, loads, leakage_watts, log=print):
 def samples_at(flop, runs, slew_index, load_index, pin, labels_of, loads, vdd):
     """Every sample of one output's edge at one grid point, over the bits that carried that load"""
     found = []
+    quiet = next(run.energy["clock_rise"] for run in runs
+                 if run.slew_index == slew_index and "clock_rise" in run.energy)
     for run in runs:
         if run.slew_index != slew_index:
             continue
-        quiet = run.energy["clock_rise"]
         for bit, (_, q, qn) in enumerate(flop.bits):
             if run.bit_loads[bit] != load_index:
                 continue

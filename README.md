@@ -100,7 +100,7 @@ A flip-flop is characterised in three parts, with every bit of the cell in each 
 
 | Part | Method |
 |---|---|
-| Delay tables | for each input slew, one transient for each group of four loads, one load on each bit, with a sequence of 35 edges: CLK to Q and Q_N both ways with every bit moving, and RESET_B to Q and Q_N with CLK low and with CLK high for each half of the bits, the other half holding Q low; each arc keeps its slowest sample |
+| Delay tables | for each input slew, one transient for each group of four loads, one load on each bit, with a sequence of 35 edges (29 after the first group of loads, which alone times the pin figures): CLK to Q and Q_N both ways with every bit moving, and RESET_B to Q and Q_N with CLK low and with CLK high for each half of the bits, the other half holding Q low; each arc keeps its slowest sample |
 | Constraints | setup and hold of each D, recovery and removal of RESET_B against CLK, and the minimum pulse widths of CLK (high and low) and RESET_B (low), each found to 2 ps on the kit's 4 by 4 constraint grid (0.0186, 0.51636, 1.263 and 2.5074 ns for the constrained and the clock edge) |
 | Pins | capacitance as charge over swing at the second slew, the clock's energy with D held, the data pins' energy split by `when` (CLK low, CLK high, cleared), and leakage in 7 states after 400 ns of quiet |
 
