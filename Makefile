@@ -8,8 +8,9 @@ CONFIGS := signoff/central.toml
 CELLS := sp_tgmux2_1 sp_xnx2_1 sp_dca_1 sp_dfrbp4_1
 CORNERS := typ,slow
 OTHER_CORNERS := fast_1p32V_m40C,typ_1p50V_25C,slow_1p35V_125C,fast_1p65V_m40C
+BENCH_JOBS := 3
 
-.PHONY: all cells extract char views corners commit-views check test signoff pending clean
+.PHONY: all cells extract char bench-char views corners commit-views check test signoff pending clean
 
 all: views
 
@@ -32,6 +33,10 @@ extract: cells
 # Liberty at the typical and slow corners
 char: extract
 	@$(STEP) char $(SPRIG) char --corner $(CORNERS) $(CELLS) --out build
+
+# core-minutes of each cell's characterisation against its share, outside CI
+bench-char: extract
+	@$(STEP) bench-char $(SPRIG) bench-char $(CELLS) --out build/bench --jobs $(BENCH_JOBS)
 
 # merged Liberty, LEF and Verilog with delays from the typical Liberty
 views: char

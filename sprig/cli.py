@@ -3,12 +3,13 @@
 import argparse
 import json
 import os
+import resource
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from sprig import KIT, ROOT, build, draw, logic, pcells, pins, template
+from sprig import KIT, ROOT, bench, build, draw, logic, pcells, pins, template
 from sprig.char import liberty as liberty_writer
 from sprig.char import run as char_run
 from sprig.char import sequential as char_sequential
@@ -155,11 +156,28 @@ def earlier_values(pattern, name, corner):
         raise char_run.CharError(f"{path}: holds no bisected values") from None
 
 
+def cpu_seconds():
+    """CPU time of this process and of the children it has waited for, ngspice among them"""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def write_cost(folder, name, corner, wall, cpu, result):
+    parts = result.get("seconds") or {}
+    cost = {"cell": name, "corner": corner["name"], "wall_s": round(wall, 3), "cpu_s": round(cpu, 3),
+            "parts_s": dict(parts)}
+    (folder / "cost.json").write_text(json.dumps(cost, indent=1) + "\n")
+
+
 def characterise_one(name, corner, out, netlist_pattern=None, start_pattern=None, cold=False):
     """One cell at one corner, in a process of its own"""
+    # take the costs as deltas, since a pool worker runs several jobs in turn
+    start = time.monotonic()
+    cpu_start = cpu_seconds()
+
     numbers = template.load()
     declaration = library.declaration(name)
-    start = time.monotonic()
     netlist = netlist_path(netlist_pattern, name, out)
     grid = dict(numbers["char"])
     folder = Path(out) / "char" / name / corner["name"]
@@ -175,22 +193,48 @@ def characterise_one(name, corner, out, netlist_pattern=None, start_pattern=None
         result = char_run.characterise(name, declaration.PINS, declaration.FUNCTIONS, netlist, corner, grid,
                                        draw.kit_root(), folder, declaration.PAIRS, declaration.SHARED)
     path = library.write_cell_liberty(result, numbers, out)
-    return name, corner["name"], path, time.monotonic() - start, time.process_time()
+
+    # record the cost beside the run
+    wall = time.monotonic() - start
+    cpu = cpu_seconds() - cpu_start
+    write_cost(folder, name, corner, wall, cpu, result)
+    return name, corner["name"], path, wall, cpu
+
+
+def characterise_all(names, chosen, out, jobs=0, netlist="", start="", cold=False):
+    work = [(name, corner) for name in names for corner in chosen]
+    workers = max(1, min(jobs or os.cpu_count() or 1, len(work)))
+    print(f"[sprig] characterising {len(work)} cell corners in {workers} processes", flush=True)
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(characterise_one, name, corner, out, netlist, start, cold)
+                   for name, corner in work]
+        for future in futures:
+            name, corner, path, wall, cpu = future.result()
+            print(f"[sprig] {name} at {corner}: {path} in {wall:.1f} s, {cpu / 60:.2f} core-minutes", flush=True)
 
 
 def command_char(args):
     numbers = template.load()
     chosen = corners(args.corner, numbers)
     names = cell_names(args, drafts=True)
-    jobs = [(name, corner) for name in names for corner in chosen]
-    workers = max(1, min(args.jobs or os.cpu_count() or 1, len(jobs)))
-    print(f"[sprig] characterising {len(jobs)} cell corners in {workers} processes", flush=True)
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(characterise_one, name, corner, args.out, args.netlist, args.start, args.cold)
-                   for name, corner in jobs]
-        for future in futures:
-            name, corner, path, wall, _ = future.result()
-            print(f"[sprig] {name} at {corner}: {path} in {wall:.1f} s", flush=True)
+    characterise_all(names, chosen, args.out, args.jobs, args.netlist, args.start, args.cold)
+
+
+def command_bench_char(args):
+    numbers = template.load()
+    chosen = numbers["corner"]
+    names = cell_names(args, drafts=True)
+
+    # refuse a cell without a share before characterising
+    for name in names:
+        bench.share(name)
+
+    characterise_all(names, chosen, args.out, args.jobs, args.netlist)
+    with Step("characterisation cost table"):
+        path = Path(args.out) / "char.md"
+        text = bench.write_table(names, [corner["name"] for corner in chosen], args.out, path)
+        print(text, end="")
+        print(f"    {path}")
 
 
 def command_views(args):
@@ -320,6 +364,14 @@ def main(argv=None):
                       help="flip-flops: start each bisection at its first guess, not at the committed Liberty")
     char.set_defaults(run=command_char)
 
+    bench_char = add_cells(commands.add_parser(
+        "bench-char", help="characterise cells at the CI corners and table their core-minutes against their shares"))
+    bench_char.add_argument("--out", default="build/bench", help="output folder (default build/bench)")
+    bench_char.add_argument("--jobs", type=int, default=0, help="processes at once (default: one a core)")
+    bench_char.add_argument("--netlist", default="build/extracted/{cell}.spice",
+                            help="netlist of each cell, with {cell} for its name (default %(default)s)")
+    bench_char.set_defaults(run=command_bench_char)
+
     model = add_cells(commands.add_parser("model", help="Verilog models of cells from their typical Liberty"))
     model.add_argument("--out", default="build", help="build folder (default build)")
     model.set_defaults(run=command_model)
@@ -345,7 +397,7 @@ def main(argv=None):
     except (build.UnknownCell, template.TemplateError, draw.DrawError, lef.LefError,
             cdl.SchematicError, pins.PinError, logic.LogicError, char_run.CharError, DeckError, WaveError,
             liberty_writer.LibertyError, library.ViewError, verilog.DelayError, CompareError, BisectError,
-            ValueError) as error:
+            bench.BenchError, ValueError) as error:
         print(f"sprig: {error}", file=sys.stderr)
         return 1
     return 0
