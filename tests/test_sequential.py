@@ -340,6 +340,32 @@ def test_missing_waveforms_of_a_run_fail(tmp_path, monkeypatch):
         sim.run("leakage", [bench], 10.0, 1.0)
 
 
+@pytest.mark.parametrize("reason, retried", [("Timestep too small", True), ("gmin stepping failed", False)])
+def test_a_deck_that_stops_on_its_time_step_runs_again_with_gear(tmp_path, monkeypatch, reason, retried):
+    from sprig import draw
+
+    options = []
+
+    def fake_run(folder, text, kit_root, stem="run"):
+        options.append(next(line for line in text.splitlines() if line.startswith(".option")))
+        if "method=trap" in options[-1]:
+            raise CharError(f"{stem}.log: ngspice failed ({reason})")
+
+    monkeypatch.setattr(flop, "run_ngspice", fake_run)
+    monkeypatch.setattr(flop.waves, "read", lambda path, columns: {"time": np.array([0.0, 1.0])})
+    sim = flop.Simulator(FLOP, "cells/sp_dfrbp4_1.spice", {"name": "typ", "process": "tt", "vdd": VDD, "temp": 25},
+                         draw.kit_root(), tmp_path)
+    bench = flop_tables.leakage_bench(FLOP, "s0", flop_tables.LEAKAGE_STATES[0], 0.001)
+    if retried:
+        sim.run("leakage", [bench], 10.0, 1.0)
+        assert [line.split()[1] for line in options] == ["method=trap", "method=gear"]
+        assert sim.fallbacks == ["leakage"]
+    else:
+        with pytest.raises(CharError, match="gmin"):
+            sim.run("leakage", [bench], 10.0, 1.0)
+        assert len(options) == 1
+
+
 def test_table_sequence_moves_q_where_expected():
     events, stop = flop_tables.timeline(FLOP, 0.1, 0.3)
     moving_events = [(event.label, event.moves) for event in events if event.moves]

@@ -9,12 +9,15 @@ from sprig.char import deck as deck_module
 from sprig.char import waves
 from sprig.char.run import CharError, run_ngspice
 
-# Use gear integration with a tight truncation error. The charge tolerance stays below the default 10 fC,
-# because a 1 fF load holds only 1.2 fC and the default let the step pass over a whole output edge. Against a
-# run with reltol 1e-4 and 10 ps steps these settings kept every delay of the table sequence within 1.5 ps.
-# Trapezoidal integration was closer and faster, but it stopped with a time step too small on a 0.3 pF output
-# at the slowest ramp.
-OPTIONS = "method=gear trtol=1 chgtol=1e-15 reltol=1e-3 klu"
+# Use trapezoidal integration with a tight truncation error. Against a run with reltol 1e-4 and 10 ps steps it
+# kept every delay of the table sequence within 0.8 ps and every slew within 1.3 ps, closer than gear with the
+# same tolerances, in three quarters of the time. The charge tolerance stays below the default 10 fC, because a
+# 1 fF load holds only 1.2 fC and the default let the step pass over a whole output edge.
+OPTIONS = "method=trap trtol=1 chgtol=1e-15 reltol=1e-3 klu"
+
+# Run a deck again with gear integration where the trapezoidal one stops on a time step too small, as it did
+# once on a 0.3 pF output at the slowest ramp. The same deck fails the same way, so the result stays repeatable.
+FALLBACK = "method=gear trtol=1 chgtol=1e-15 reltol=1e-3 klu"
 
 # largest transient step, in ns; the ramps' breakpoints still force small steps at every edge
 STEP_NS = 0.5
@@ -175,14 +178,16 @@ class Simulator:
         self.kit_root = Path(kit_root)
         self.folder = Path(folder)
         self.runs = 0
+        # decks that ran again with gear integration
+        self.fallbacks = []
 
-    def deck(self, stem, benches, stop_ns, step_ns):
+    def deck(self, stem, benches, stop_ns, step_ns, options=OPTIONS):
         corner = self.corner
         lines = [f"{stem} of {self.flop.cell} at {corner['name']}",
                  f".lib {self.kit_root / deck_module.MODELS} {deck_module.SECTIONS[corner['process']]}",
                  f".temp {corner['temp']}",
                  f".include {self.netlist.resolve()}",
-                 f".option {OPTIONS}"]
+                 f".option {options}"]
         for bench in benches:
             lines += bench_lines(self.flop.cell, self.ports, bench, self.flop.outputs, self.vdd)
         columns = columns_of(benches, self.flop.outputs)
@@ -193,5 +198,12 @@ class Simulator:
     def run(self, stem, benches, stop_ns, step_ns=STEP_NS):
         text, columns = self.deck(stem, benches, stop_ns, step_ns)
         self.runs += 1
-        run_ngspice(self.folder, text, self.kit_root, stem=stem)
+        try:
+            run_ngspice(self.folder, text, self.kit_root, stem=stem)
+        except CharError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            self.fallbacks.append(stem)
+            text, columns = self.deck(stem, benches, stop_ns, step_ns, FALLBACK)
+            run_ngspice(self.folder, text, self.kit_root, stem=stem)
         return waves.read(self.folder / f"{stem}.txt", columns)

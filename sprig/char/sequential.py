@@ -69,6 +69,7 @@ def characterise(cell, pins, sequential, netlist, corner, grid, kit_root, folder
         "leakage_mean_pw": round(mean * 1e12, 4),
         "reference_ns": reference,
         "runs": sim.runs,
+        "gear_runs": sim.fallbacks,
         "seconds": seconds,
     }
     if constraints:
