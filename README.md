@@ -46,6 +46,10 @@ The first of them creates the Python environment `build/venv` from `pyproject.to
 slow_1p35V_125C and fast_1p65V_m40C) and writes their Liberty to `build/lib/sprig_CORNER.lib`. It runs outside
 CI, its Liberty is not committed, and no `signoff` configuration re-simulates it yet.
 
+`make bench-char` characterises the four cells again in `build/bench`, three processes at a time, and writes
+`build/bench/char.md`, which gives the core-minutes of every cell and corner and sets each cell's total against
+its share. The guide Characterisation cost describes the table and gives a recorded run.
+
 The library views are committed in `lib/`, `lef/` and `verilog/`. After a change that moves them, run
 `make commit-views` and commit the result. `signoff` compares the committed views with the ones just built.
 
@@ -178,4 +182,4 @@ cell may take and listed.
 | lib/, lef/, verilog/ | committed library views, written by `sprig views` and copied by `make commit-views` |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | pytest tests, tests/cases (own inputs), tests/fixtures (taken from elsewhere) |
-| doc/ | design review table |
+| doc/ | design review table, characterisation cost guide |
