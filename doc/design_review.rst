@@ -57,10 +57,9 @@ Where ``signoff`` itself misjudges a figure, a check of the project's own covers
        Budgets are in core-minutes, with 240 for all of ``make check`` and 30 for a 4-bit flip-flop at two corners.
        In CI the transistor run of the block is at the typical corner only, and the signoff benches use the adder core without registers.
        Measured times are printed by the scripts and given in each closing note.
-     - The step times printed during ``make check`` and the closing notes.
-       ``sprig char`` prints the wall time of each cell and corner, and the datasheets give the core-minutes of each combinational cell.
-       sp_dfrbp4_1 takes 13 to 16 minutes a corner with its searches seeded from the committed Liberty, about 29 core-minutes at two
-       corners, within the 30 stated here and over the 10 of the README's CI budget; that miss is listed in ``signoff/pending``.
+     - The step times printed during ``make check``, ``make bench-char`` and the closing notes.
+       ``sprig char`` prints the wall time and core-minutes of each cell and corner.
+       The budgets of this row were set again by finding R17 below, to 100 core-minutes for all of ``make check`` and 8 for a 4-bit flip-flop.
    * - R5 Platform ignores ADDITIONAL_LIBS, tracks swapped
      - With ADDITIONAL_LIBS set, ``make print-LIB_FILES`` listed the kit's Liberty alone, and Yosys stopped with "unknown module 'sp_dca_1'".
        The shipped make_tracks.tcl puts Metal1 at 0.48 um and Metal2 at 0.42 um.
@@ -164,8 +163,8 @@ now gives.
        The item budgets alone (three 4-bit flip-flops at 30 and six combinational cells at 6) reach 126 core-minutes.
      - high
      - The CI budget is 100 core-minutes, split among installation and tests, characterisation, block flows, the block simulation and both ``signoff`` runs as the README's section CI budget gives.
-       Each 4-bit flip-flop gets 10 core-minutes of characterisation at two corners.
-     - The wall time and core-minutes that ``.ci/run`` prints at its end, and the pending row for the flip-flop characterisation budget until it is measured.
+       Each 4-bit flip-flop gets 10 core-minutes of characterisation at two corners, set again to 8 by finding R17 below.
+     - The wall time and core-minutes that ``.ci/run`` prints at its end, ``make bench-char``, and the pending rows of the characterisation budgets until they are met.
 
 Review of the sp_xnx2_1 change
 ------------------------------

@@ -1,4 +1,4 @@
-"""sp_dfrbp4_1: one setup time and one clock-to-Q delay against simulations of another form"""
+"""sp_dfrbp4_1: setup, clock-to-Q and the clear of every bit against simulations of another form"""
 
 import re
 import subprocess
@@ -184,3 +184,48 @@ def test_setup_against_a_sweep(tmp_path, libraries):
     print(f"setup of D0 rising: Liberty {rise:.1f} ps, sweep {swept} ps in 4 ps steps; D0 falling {fall:.1f} ps")
     assert not close(swept, 2 * rise, 0, SETUP_PS), "the sweep cannot tell a setup twice as long"
     assert close(swept, rise, 0, SETUP_PS)
+
+
+# clear of every bit at once, which the datasheet gives beside the Liberty's half-cell clear
+CLEAR_SLEW_INDEX, CLEAR_LOAD_INDEX = 1, 1
+
+
+def clear_deck(slew_ns, load_pf, vdd):
+    """Store 1 in every bit, then pull RESET_B down with a straight ramp of the table's slew"""
+    ramp = slew_ns / 0.6
+    lines = [f"Clear of every bit of {CELL}",
+             "vclk clk 0 pwl(0 0 1n 0 1.03n {vdd})",
+             "vreset reset_b 0 pwl(0 0 0.3n 0 0.33n {vdd} 4n {vdd} " + f"{4 + ramp:.4f}n 0)",
+             "vd d 0 {vdd}",
+             "vsupply vdd 0 {vdd}",
+             f"x0 d d d d clk reset_b q0 q1 q2 q3 qn0 qn1 qn2 qn3 vdd 0 {CELL}"]
+    lines += [f"c{net} {net} 0 {load_pf}p" for net in ("q0", "q1", "q2", "q3", "qn0", "qn1", "qn2", "qn3")]
+    lines += [".option method=gear reltol=1e-4",
+              ".control", "tran 1p 7n 0 5p",
+              f"meas tran treset when v(reset_b)={vdd / 2} fall=1 td=3.9n",
+              f"meas tran tq when v(q0)={vdd / 2} fall=1 td=3.9n",
+              f"meas tran tqn when v(qn0)={vdd / 2} rise=1 td=3.9n",
+              "let q_fall = (tq - treset) * 1e12", "let qn_rise = (tqn - treset) * 1e12",
+              "echo q_fall_ps = $&q_fall", "echo qn_rise_ps = $&qn_rise", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_clear_of_every_bit_against_one_run(tmp_path):
+    import json
+
+    path = BUILD / "char" / CELL / typical()["name"] / "result.json"
+    assert path.is_file(), f"{path} is missing: run make views first"
+    result = json.loads(path.read_text())
+    every = result["clear_every_bit"]
+    slew = result["slews_ns"][CLEAR_SLEW_INDEX]
+    load = result["loads_pf"][CLEAR_LOAD_INDEX]
+    table_q = 1000 * every["q_fall"][CLEAR_SLEW_INDEX][CLEAR_LOAD_INDEX]
+    table_qn = 1000 * every["qn_rise"][CLEAR_SLEW_INDEX][CLEAR_LOAD_INDEX]
+    figures, log = run(tmp_path, [extracted()], clear_deck(slew, load, typical()["vdd"]))
+    for key in ("q_fall_ps", "qn_rise_ps"):
+        assert key in figures, f"the run printed no {key}:\n{log[-2000:]}"
+    print(f"every bit clearing at {slew} ns and {load} pF: Q0 falls {table_q:.1f} ps in the result and "
+          f"{figures['q_fall_ps']:.1f} ps in one run, Q_N0 rises {table_qn:.1f} and {figures['qn_rise_ps']:.1f} ps")
+    assert not close(figures["q_fall_ps"], table_qn, 0.05, 2.0), "Q and Q_N are too close here to tell a swap"
+    assert close(figures["q_fall_ps"], table_q, 0.05, 2.0)
+    assert close(figures["qn_rise_ps"], table_qn, 0.05, 2.0)

@@ -69,7 +69,31 @@ def test_aimed_search_proves_both_sides_in_few_steps(boundary, low, high):
 
 def test_aim_follows_the_logarithm_of_the_measure():
     search = bisect.Search("setup", 0.0, 0.2, history=[(0.10, False, 0.2), (0.12, True, 0.05)])
-    assert search.aim() == pytest.approx(0.11)
+    assert search.aim() == (pytest.approx(0.11), True)
+
+
+@pytest.mark.parametrize("measure", [0.05, 0.2])
+def test_a_single_measure_aims_with_the_time_constant(measure):
+    search = bisect.Search("setup", 0.0, 0.2, tau=0.02, history=[(0.12, measure < 0.1, measure)])
+    assert search.aim() == (pytest.approx(0.12 + 0.02 * math.log(measure / 0.1)), False)
+    assert bisect.Search("setup", 0.0, 0.2, history=[(0.12, True, measure)]).aim() == (None, False)
+
+
+def test_the_time_constant_saves_steps_from_a_single_measure():
+    """The low end fails outright and the high end fails late, as a setup bracket that sits too low does"""
+    def simulate(wanted):
+        found = {}
+        for index, value in wanted:
+            measure = bisect.THRESHOLD * math.exp((0.1412 - value) / 0.015)
+            found[(index, value)] = (measure <= bisect.THRESHOLD, measure if measure < 1 else None)
+        return found
+
+    plain, timed = bisect.Search("setup", 0.046, 0.109), bisect.Search("setup", 0.046, 0.109, tau=0.025)
+    bisect.run([plain], simulate)
+    bisect.run([timed], simulate)
+    assert 0.1412 <= timed.result() <= 0.1412 + bisect.RESOLUTION_NS + 1e-12
+    assert timed.steps < plain.steps
+    print(f"{plain.steps} steps without the time constant, {timed.steps} with it")
 
 
 @pytest.mark.parametrize("history", [
@@ -78,14 +102,14 @@ def test_aim_follows_the_logarithm_of_the_measure():
     [(0.10, False, 0.001), (0.12, True, 0.0005)],
 ])
 def test_no_aim_from_a_rising_slope_a_missing_measure_or_noise(history):
-    assert bisect.Search("setup", 0.0, 0.2, history=history).aim() is None
+    assert bisect.Search("setup", 0.0, 0.2, history=history).aim() == (None, False)
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_aim_takes_the_two_measures_nearest_the_threshold_in_either_order(order):
     points = [(0.05, False, 0.9), (0.10, False, 0.2), (0.12, True, 0.05), (0.2, True, 0.003)]
     history = points if order == 0 else points[::-1]
-    assert bisect.Search("setup", 0.0, 0.2, history=history).aim() == pytest.approx(0.11)
+    assert bisect.Search("setup", 0.0, 0.2, history=history).aim() == (pytest.approx(0.11), True)
 
 
 def test_two_missed_aims_hand_the_search_to_the_midpoint():

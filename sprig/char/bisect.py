@@ -25,8 +25,9 @@ class Search:
     """Least value that passes, for a check that passes at every larger value
 
     The search first tests the ends of its bracket. From then on it aims at the value where the measure
-    crosses THRESHOLD, on a straight line through the logarithms of the two measures nearest to it, and tests
-    a pair one resolution apart around that value, so that one step can prove both sides. Where no line can be
+    crosses THRESHOLD, on a straight line through the logarithms of the two measures nearest to it (or through
+    one, with the slope of tau), and tests a pair one resolution apart around that value, so that one step can
+    prove both sides. Where no line can be
     drawn, or two aimed steps in a row left the search open, it moves the bracket past an end that proved
     wrong, or tests the midpoint of the interval.
     """
@@ -41,6 +42,8 @@ class Search:
     limit: int = SHIFTS
     # aimed steps in a row that did not end the search
     misses: int = 0
+    # time constant of the measure's growth, in ns, for an aim from a single measured trial
+    tau: float = 0.0
     history: list = field(default_factory=list)
 
     def __post_init__(self):
@@ -65,22 +68,26 @@ class Search:
                 and self.passing - self.failing <= RESOLUTION_NS + 1e-12)
 
     def aim(self):
-        """Value at which the measure reaches THRESHOLD, from the two nearest measured trials, or None"""
+        """Value at which the measure reaches THRESHOLD, and whether two trials gave it, or (None, False)
+
+        Two measured trials give a straight line through the logarithms of their measures. A single one takes
+        the time constant tau as its slope, where the search has one.
+        """
         measured = [(value, math.log(measure)) for value, _, measure in self.history
                     if measure is not None and measure > FLOOR]
-        if len(measured) < 2:
-            return None
         target = math.log(THRESHOLD)
         measured.sort(key=lambda point: (abs(point[1] - target), point[0]))
-        (v1, y1), (v2, y2) = measured[0], next(((v, y) for v, y in measured[1:] if v != measured[0][0]),
-                                               (None, None))
+        if not measured:
+            return None, False
+        v1, y1 = measured[0]
+        v2, y2 = next(((v, y) for v, y in measured[1:] if v != v1), (None, None))
         if v2 is None or y1 == y2:
-            return None
+            return (v1 + self.tau * (y1 - target), False) if self.tau > 0 else (None, False)
         slope = (y2 - y1) / (v2 - v1)
         # a measure grows as the value shrinks; anything else is noise
         if slope >= 0:
-            return None
-        return v1 + (target - y1) / slope
+            return None, False
+        return v1 + (target - y1) / slope, True
 
     def trials(self):
         """Values to simulate in the next step"""
@@ -92,9 +99,9 @@ class Search:
             return [], False
         if not self.history:
             return [self.low, self.high], False
-        aimed = None if self.misses >= 2 else self.aim()
+        aimed, sure = (None, False) if self.misses >= 2 else self.aim()
         if aimed is not None:
-            found = self.pair(aimed)
+            found = self.pair(aimed) if sure else self.single(aimed)
             if found:
                 return found, True
         width = self.high - self.low
@@ -104,16 +111,28 @@ class Search:
             return [self.low if self.low < self.passing else self.passing - width], False
         return [(self.passing + self.failing) / 2], False
 
-    def pair(self, aimed):
-        """Two values one resolution apart around the aimed value, inside the known interval"""
+    def limits(self):
+        """The open interval that a next trial may take"""
         reach = 4 * (self.high - self.low)
         lowest = self.failing if self.failing is not None else self.low - reach
         highest = self.passing if self.passing is not None else self.high + reach
+        return lowest, highest
+
+    def pair(self, aimed):
+        """Two values one resolution apart around the aimed value, inside the known interval"""
+        lowest, highest = self.limits()
         if highest - lowest <= 3 * RESOLUTION_NS:
             return []
         upper = min(max(aimed + RESOLUTION_NS / 2, lowest + RESOLUTION_NS), highest)
         lower = upper - RESOLUTION_NS
         return [value for value in (lower, upper) if value not in (self.passing, self.failing)]
+
+    def single(self, aimed):
+        """The aimed value alone, where it lies well inside the known interval"""
+        lowest, highest = self.limits()
+        if lowest + RESOLUTION_NS < aimed < highest - RESOLUTION_NS:
+            return [aimed]
+        return []
 
     def record(self, outcomes):
         """Take the pass or fail of each value that trials gave, as passed or (passed, measure)"""

@@ -52,6 +52,11 @@ GUESS = {
 GUESS_HALF_NS = 0.03
 GUESS_SPREAD = 0.02
 
+# Time constant by which a push-out grows as the tested edge moves, as a share of the clock-to-Q delay at the
+# smallest slew. A search aims with it until it has two measured trials of its own. A sweep of the setup time
+# at typ_1p20V_25C found 26 to 32 ps against a clock-to-Q of 284 ps.
+TAU_SHARE = 0.1
+
 
 @dataclass
 class Check:
@@ -420,7 +425,9 @@ class Constraints:
         return outcomes
 
     def run(self):
-        searches = [bisect.Search(target.name, target.low, target.high) for target in self.targets]
+        unit = max(max(row) for row in self.reference["rise"][:1])
+        searches = [bisect.Search(target.name, target.low, target.high, tau=TAU_SHARE * unit)
+                    for target in self.targets]
         bisect.run(searches, self.simulate)
         moved = [search.name for search in searches if search.shifts]
         self.log(f"    {len(searches)} searches in {max(search.steps for search in searches)} steps at most, "

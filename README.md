@@ -168,47 +168,25 @@ It prints the table value against ngspice and exits with 0 for a pass, 1 for a f
 
 ## CI budget
 
-CI must end within 60 minutes on a machine with as few as 2 cores, which is 120 core-minutes at best.
-The budget of `.ci/run` is therefore 100 core-minutes, split as follows.
+CI must end within 60 minutes on a machine with as few as 2 cores. The whole of `make check` must therefore fit
+in 100 core-minutes for the finished library, ten cells and two routed blocks, and each part keeps to its
+share from the start.
 
-| Step | Core-minutes |
+| Part of `make check` | Core-minutes |
 |---|---|
-| Package installation and the project's tests | 5 |
-| Characterisation of the six combinational cells, two corners each | 12 |
-| Characterisation of the three 4-bit and one 2-bit flip-flops, two corners each | 36 |
-| Block flows of csla16_central and csla16 | 10 |
-| ngspice on the extracted block, typical corner | 10 |
-| Both `signoff run` configurations | 20 |
-| Margin for steps that run on one core | 7 |
+| Characterisation of a combinational cell at two corners | 2 (sp_dca_1: 3) |
+| Characterisation of a flip-flop at two corners | 8 for 4 bits, 5 for 2 bits |
+| All characterisation of the ten cells | 42 |
+| Every `signoff run` of CI together, faults included | 36 |
+| Block flows, synthesis to merged GDS, both blocks | 8 |
+| ngspice on the extracted csla16, six vectors, typical corner | 5 |
+| Build, extraction, the project's tests and the rest | 9 |
 
-`.ci/run` prints its wall time and core-minutes at the end. Today it builds and characterises four cells and
-runs one configuration. The run of `.ci/run` on a clean clone on 2026-12-20, the first with sp_dfrbp4_1, took
-2303 s and 125.8 core-minutes, over the budget of 100, and the miss is listed in `signoff/pending`. Its steps:
+`.ci/run` prints its wall time and core-minutes at the end, and `make bench-char` measures each cell's
+characterisation against its share (see the characterisation cost guide in `doc/`). Every share that is not
+met is a row of `signoff/pending` with its measured figure.
 
-| Step | Wall time | Core-minutes |
-|---|---|---|
-| Characterisation of the four cells, two corners each | 782 s | 40.1 |
-| The project's tests | 279 s | 4.7 |
-| `signoff run signoff/central.toml` (its planted faults 945 s) | 1202 s | 80.3 |
-
-sp_dfrbp4_1 took 781 s at typ and 752 s at slow, its constraint searches seeded from the committed Liberty,
-which is 26 core-minutes against the 10 that the table gives each 4-bit flip-flop (listed as well). In the
-runs of `make check` on 2026-12-19, characterisation at two corners took 0.9 to 1.3 core-minutes for
-sp_tgmux2_1, 2.7 to 3.0 for sp_xnx2_1 and 8.6 to 12 for sp_dca_1, which is over the 6 that a combinational
-cell may take and listed.
-
-On 2026-12-20 the characterisation of the three combinational cells at two corners was timed in the
-helper-comb worktree, with three runs at once on a shared machine, before and after the change to the
-settings above (CPU of the process and its ngspice runs):
-
-| Cell | Core-minutes before | Core-minutes after |
-|---|---|---|
-| sp_tgmux2_1 | 2.13 | 1.03 |
-| sp_xnx2_1 | 6.27 | 2.50 |
-| sp_dca_1 | 18.70 | 6.63 |
-
-The machine was loaded by other work during both runs, so the figures before are about twice those of
-2026-12-19.
+CI_RUNS_PLACEHOLDER
 
 ## Repository
 

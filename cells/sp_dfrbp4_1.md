@@ -111,22 +111,17 @@ wiring than those of the other bits.
 
 `sprig char` characterises the cell on the netlist from `signoff extract`, with every bit in each transient
 (see the README's section on flip-flops for the method). A constraint holds where clock-to-Q is pushed out by
-at most 10% and Q ends within 10% of VDD from its rail.
+at most 10% and Q ends within 10% of VDD from its rail. The four bits share one table for each arc, and each
+entry was measured on the bit that carried its load. No search starts from a committed or earlier result, so
+two runs on the same netlist give the same Liberty.
 
-| Run | typ | slow |
-|---|---|---|
-| Searches started from a run on the schematic | 1939 s | 1968 s |
-| Seeded from the committed Liberty of that run | 829 s | 805 s |
-| Seeded again, with a sign-off run beside it | 966 s | 921 s |
-| Seeded a third time, with the kit comparison beside it | 793 s | 779 s |
+Each bit's RESET_B arcs are timed with its half of the cell clearing (Q0 and Q1, or Q2 and Q3) while the other
+half already holds Q low, as the Liberty notes above each arc. The same transients also time the clear of all
+four bits at once, which the table gives beside the Liberty's figures:
 
-Every run took both corners in parallel on the 2 cores of the machine. The delay tables take 5.4 to 7 minutes
-of each corner, and the first step of the constraint searches, which tries both ends of every seeded bracket,
-about 6 minutes. A run seeded from a Liberty does not give that Liberty back exactly: the three seeded runs
-moved 21, 8 and 6 of the 112 searches at typ and 27, 7 and 6 at slow, each by one or two 2 ps steps, because
-the searches that share a transient share ngspice's time steps. Some entries went back and forth (recovery at
-the grid point (3,0) at slow: 1.0593 ns, 1.0613 ns, 1.0593 ns), so the rebuilt Liberty differs from the
-committed one in a few constraint entries. This is listed in `signoff/pending`.
+CLEAR_PLACEHOLDER
+
+COST_PLACEHOLDER
 
 ## Timing and power
 
