@@ -10,6 +10,7 @@ import pytest
 
 from sprig.char import bisect, flop, flop_constraints, flop_tables, liberty, sequential, waves
 from sprig.char.run import CharError
+from sprig.char import run as run_module
 from sprig.pcells.dfrbp4 import Dfrbp4
 from sprig.views import verilog
 
@@ -118,6 +119,34 @@ def test_two_missed_aims_hand_the_search_to_the_midpoint():
     assert search.trials() == [pytest.approx(0.1)]
 
 
+@pytest.mark.parametrize("tau", [0.0, 0.03])
+def test_a_measure_that_jumps_from_nothing_to_a_full_swing_still_converges(tau):
+    """A removal glitch is absent or whole, so its aims mislead; halving must still end the search"""
+    def simulate(wanted):
+        return {(index, value): (value >= -0.0731, 0.0 if value >= -0.0731 else 1.0) for index, value in wanted}
+
+    search = bisect.Search("removal", -0.30, -0.08, tau=tau)
+    result = bisect.run([search], simulate)[0]
+    assert -0.0731 <= result <= -0.0731 + bisect.RESOLUTION_NS + 1e-12
+    assert search.misses <= 2
+
+
+def test_an_aim_that_missed_is_not_tried_again():
+    search = bisect.Search("setup", 0.0, 0.2, tau=0.03, history=[(0.0, False, None), (0.2, True, 0.05)])
+    aimed = search.trials()
+    assert aimed == [pytest.approx(0.2 + 0.03 * math.log(0.5))]
+    search.record({aimed[0]: (False, None)})
+    assert search.misses == 1
+    assert search.trials() == [pytest.approx((aimed[0] + 0.2) / 2)]
+
+
+def test_two_misses_leave_the_search_to_halving():
+    search = bisect.Search("setup", 0.0, 0.2, tau=0.03, misses=2,
+                           history=[(0.0, False, None), (0.15, False, 0.3), (0.2, True, 0.05)])
+    assert search.aim()[0] is not None
+    assert search.trials() == [pytest.approx(0.175)]
+
+
 def test_wrong_bracket_ends_move_the_bracket():
     search = bisect.Search("setup", 0.2, 0.3)
     bisect.run([search], threshold(-0.15))
@@ -219,12 +248,12 @@ def test_removal_glitch_just_inside_and_just_past_ten_percent(glitch, passed):
                                             ((0.20, 0.22, 0.25), "c")])
 def test_slowest_sample_in_every_order(delays, chosen):
     samples = [{"delay": delay, "label": label} for delay, label in zip(delays, "abc")]
-    assert flop.slowest_sample(samples)["label"] == chosen
+    assert run_module.slowest(samples)["label"] == chosen
 
 
 def test_no_sample_is_an_error():
     with pytest.raises(CharError):
-        flop.slowest_sample([])
+        run_module.slowest([])
 
 
 @pytest.mark.parametrize("values", [(0.11, 0.13), (0.13, 0.11)])
@@ -429,23 +458,24 @@ def test_table_sequence_keeps_d_where_each_clear_needs_it(full):
             assert [before[bit] for bit in range(4)] == [int(bit in group) for bit in range(4)], label
 
 
-@pytest.mark.parametrize("bits, groups", [(4, [[0, 1], [2, 3]]), (2, [[0], [1]]), (1, [[0]])])
-def test_clear_groups_take_half_the_bits(bits, groups):
+def probe(bits):
+    """A cell of the given number of flip-flops"""
     pins = {"CLK": "INPUT", "RESET_B": "INPUT"}
     for bit in range(bits):
         pins.update({f"D{bit}": "INPUT", f"Q{bit}": "OUTPUT", f"Q_N{bit}": "OUTPUT"})
-    cell = flop.Flop.of("probe", pins, {"clock": "CLK", "clear": "RESET_B",
+    return flop.Flop.of("probe", pins, {"clock": "CLK", "clear": "RESET_B",
                                         "bits": [(f"D{b}", f"Q{b}", f"Q_N{b}") for b in range(bits)]})
+
+
+@pytest.mark.parametrize("bits, groups", [(4, [[0, 1], [2, 3]]), (2, [[0], [1]]), (1, [[0]])])
+def test_clear_groups_take_half_the_bits(bits, groups):
+    cell = probe(bits)
     assert cell.groups() == groups
 
 
 @pytest.mark.parametrize("bits, plans", [(4, [[0, 1, 2, 3], [4, 5, 6, 6]]), (1, [[j] for j in range(7)])])
 def test_every_load_is_carried_in_every_slew(bits, plans):
-    pins = {"CLK": "INPUT", "RESET_B": "INPUT"}
-    for bit in range(bits):
-        pins.update({f"D{bit}": "INPUT", f"Q{bit}": "OUTPUT", f"Q_N{bit}": "OUTPUT"})
-    cell = flop.Flop.of("probe", pins, {"clock": "CLK", "clear": "RESET_B",
-                                        "bits": [(f"D{b}", f"Q{b}", f"Q_N{b}") for b in range(bits)]})
+    cell = probe(bits)
     assert flop_tables.layout(cell, LOADS) == plans
     for slew in range(7):
         carried = {load for plan in plans for load in flop_tables.loads_at(plan, slew)}
@@ -470,7 +500,7 @@ def test_a_load_carried_twice_keeps_its_slower_sample(delays, slower):
     runs = [fake_run(0, [4, 6, 5, 6], delays)]
     samples = flop_tables.samples_at(FLOP, runs, 0, 6, "{q}", lambda b: [("rise_a", True)], LOADS, VDD)
     assert sorted(sample["bit"] for sample in samples) == [1, 3]
-    assert flop.slowest_sample(samples)["bit"] == slower
+    assert run_module.slowest(samples)["bit"] == slower
 
 
 def test_a_grid_point_that_no_bit_carried_is_an_error():

@@ -28,7 +28,7 @@ class Search:
     crosses THRESHOLD, on a straight line through the logarithms of the two measures nearest to it (or through
     one, with the slope of tau), and tests a pair one resolution apart around that value, so that one step can
     prove both sides. Where no line can be
-    drawn, or two aimed steps in a row left the search open, it moves the bracket past an end that proved
+    drawn, or once two aimed steps have left the search open, it moves the bracket past an end that proved
     wrong, or tests the midpoint of the interval.
     """
 
@@ -40,7 +40,7 @@ class Search:
     shifts: int = 0
     steps: int = 0
     limit: int = SHIFTS
-    # aimed steps in a row that did not end the search
+    # aimed steps that did not end the search; after two of them the search only halves
     misses: int = 0
     # time constant of the measure's growth, in ns, for an aim from a single measured trial
     tau: float = 0.0
@@ -138,7 +138,9 @@ class Search:
         """Take the pass or fail of each value that trials gave, as passed or (passed, measure)"""
         self.steps += 1
         if self.steps > STEPS:
-            raise BisectError(f"{self.name}: no convergence to {RESOLUTION_NS * 1e3:g} ps in {STEPS} steps")
+            tried = ", ".join(f"{value:.4f} {'pass' if passed else 'fail'}" for value, passed, _ in self.history)
+            raise BisectError(f"{self.name}: no convergence to {RESOLUTION_NS * 1e3:g} ps in {STEPS} steps "
+                              f"(tried {tried} ns)")
         width = self.high - self.low
         aimed = self._next()[1]
         for value, outcome in sorted(outcomes.items()):
@@ -146,8 +148,9 @@ class Search:
             self.history.append((value, passed, measure))
         self._settle()
 
-        # two aimed steps that did not end the search hand the next one to the midpoint
-        self.misses = 0 if self.done or not aimed else self.misses + 1
+        # two aimed steps that did not end the search hand the rest of it to halving
+        if aimed and not self.done:
+            self.misses += 1
 
         # move the bracket past an end that proved wrong, twice as wide each time
         if aimed:

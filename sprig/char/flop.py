@@ -37,17 +37,6 @@ def greatest(values, what):
     return max(values)
 
 
-def slowest_sample(samples):
-    """The sample with the longest delay; a tie keeps the first"""
-    if not samples:
-        raise CharError("no sample of the edge was measured")
-    worst = samples[0]
-    for sample in samples[1:]:
-        if sample["delay"] > worst["delay"]:
-            worst = sample
-    return worst
-
-
 @dataclass
 class Flop:
     """Pins of a cell of flip-flops with one clock and an active-low clear"""

@@ -425,8 +425,10 @@ class Constraints:
         return outcomes
 
     def run(self):
+        # a removal's measure jumps from no glitch to a full swing, so it gets no time constant
         unit = max(max(row) for row in self.reference["rise"][:1])
-        searches = [bisect.Search(target.name, target.low, target.high, tau=TAU_SHARE * unit)
+        searches = [bisect.Search(target.name, target.low, target.high,
+                                  tau=0.0 if target.group[0] == "removal" else TAU_SHARE * unit)
                     for target in self.targets]
         bisect.run(searches, self.simulate)
         moved = [search.name for search in searches if search.shifts]

@@ -7,8 +7,8 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from sprig.char import waves
-from sprig.char.flop import Bench, greatest, ramp, slowest_sample
-from sprig.char.run import CharError
+from sprig.char.flop import Bench, greatest, ramp
+from sprig.char.run import CharError, slowest
 
 # Time after an edge that moves no output, and after one that moves an output: a base and a part that grows
 # with the largest load on the instance, in ns and ns per pF. At slow_1p08V_125C the outputs take 1.9 ns from
@@ -318,16 +318,16 @@ def arc_tables(flop, runs, slews, loads, vdd):
         for j in range(len(loads)):
             for pin, rise_labels, fall_labels in (("{q}", rising, falling), ("{qn}", falling, rising)):
                 for key, labels_of in (("rise", rise_labels), ("fall", fall_labels)):
-                    worst = slowest_sample(samples_at(flop, runs, i, j, pin, labels_of, loads, vdd))
+                    worst = slowest(samples_at(flop, runs, i, j, pin, labels_of, loads, vdd))
                     clock[pin][f"cell_{key}"][i, j] = worst["delay"] * 1e9
                     clock[pin][f"{key}_transition"][i, j] = worst["slew"] * 1e9
                     clock[pin][f"{key}_power"][i, j] = worst["energy"] * 1e12
             for pin in ("{q}", "{qn}"):
-                worst = slowest_sample(samples_at(flop, runs, i, j, pin, clearing, loads, vdd))
+                worst = slowest(samples_at(flop, runs, i, j, pin, clearing, loads, vdd))
                 clear[pin]["delay"][i, j] = worst["delay"] * 1e9
                 clear[pin]["transition"][i, j] = worst["slew"] * 1e9
                 clear[pin]["power"][i, j] = worst["energy"] * 1e12
-                worst = slowest_sample(samples_at(flop, runs, i, j, pin, all_bits, loads, vdd))
+                worst = slowest(samples_at(flop, runs, i, j, pin, all_bits, loads, vdd))
                 together[pin]["delay"][i, j] = worst["delay"] * 1e9
                 together[pin]["transition"][i, j] = worst["slew"] * 1e9
 

@@ -99,9 +99,9 @@ def measure_edges(data, name, outputs, vdd, load_pf, slew_ns, settle_ns, leakage
 
 
 def slowest(candidates):
-    """The edge of the side state with the longest delay; a tie keeps the first"""
+    """The sample with the longest delay; a tie keeps the first"""
     if not candidates:
-        raise CharError("no side state was measured")
+        raise CharError("no sample of the edge was measured")
     worst = candidates[0]
     for figures in candidates[1:]:
         if figures["delay"] > worst["delay"]:

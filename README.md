@@ -82,8 +82,7 @@ crossing or an output that has not settled stops the command, and nothing is wri
 Every cell and corner is one deck. It holds one instance for each arc, sensitising side state and load,
 each with its own supply and input source, and ngspice repeats the transient for each input slew. The
 leakage and probe instances form a second circuit, which the same session loads after the transients, so
-that they cost no time steps. An arc
-whose sense changes with the side state (the select of sp_tgmux2_1, either input of sp_xnx2_1) is split by
+that they cost no time steps. An arc whose sense changes with the side state (the select of sp_tgmux2_1, either input of sp_xnx2_1) is split by
 `when`. The supply counts as charging a rising output when a small current drawn from that output in its
 final state comes from VDD and not from an input.
 
