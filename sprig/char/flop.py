@@ -184,8 +184,8 @@ class Simulator:
                   f"wrdata {stem}.txt " + " ".join(columns), ".endc", ".end"]
         return "\n".join(lines) + "\n", columns
 
-    def run(self, stem, benches, stop_ns, step_ns=STEP_NS):
-        text, columns = self.deck(stem, benches, stop_ns, step_ns)
+    def run(self, stem, benches, stop_ns, step_ns=STEP_NS, options=OPTIONS):
+        text, columns = self.deck(stem, benches, stop_ns, step_ns, options)
         self.runs += 1
         try:
             run_ngspice(self.folder, text, self.kit_root, stem=stem)

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from sprig.char import waves
-from sprig.char.flop import Bench, greatest, ramp
+from sprig.char.flop import FALLBACK, Bench, greatest, ramp
 from sprig.char.run import CharError, slowest
 
 # Time after an edge that moves no output, and after one that moves an output: a base and a part that grows
@@ -19,7 +19,8 @@ OUTPUT_SETTLE_NS_PER_PF = 26.0
 
 # Leakage is the mean power over the last LEAKAGE_SPAN_NS of a quiet LEAKAGE_STOP_NS, because nodes of the
 # latches that only leakage drives take about 100 ns to settle after an edge. Steps of up to 5 ns serve there,
-# since nothing but those nodes moves.
+# since nothing but those nodes moves, with gear integration, because trapezoidal steps that long ring and
+# gave currents of the wrong sign.
 LEAKAGE_STOP_NS = 400.0
 LEAKAGE_SPAN_NS = 20.0
 LEAKAGE_STEP_NS = 5.0
@@ -463,7 +464,7 @@ def characterise_leakage(sim, load_pf, log=print):
     flop, vdd = sim.flop, sim.vdd
     benches = [leakage_bench(flop, f"s{index}", state, load_pf) for index, state in enumerate(LEAKAGE_STATES)]
     started = time.monotonic()
-    data = sim.run("leakage", benches, LEAKAGE_STOP_NS, LEAKAGE_STEP_NS)
+    data = sim.run("leakage", benches, LEAKAGE_STOP_NS, LEAKAGE_STEP_NS, FALLBACK)
     found = []
     inside = data["time"] >= (LEAKAGE_STOP_NS - LEAKAGE_SPAN_NS) * 1e-9
     if inside.sum() < 2:
