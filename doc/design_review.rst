@@ -233,8 +233,9 @@ budgets were recomputed from the measured runs.
      - A constraint search may start from a bracket computed in the same run from the cell's own delay tables, which keeps the result deterministic.
        The shares add up to 100 core-minutes (the architecture, section CI).
        The characteriser's speed is work of its own, and its share counts as met only once ``make bench-char`` has measured it.
-     - ``make bench-char`` and the CI run on 2 cores whose time each closing note gives (not built yet).
-       The characteriser is being reworked, and today the constraint searches of sp_dfrbp4_1 still start from the committed Liberty.
+     - ``make bench-char``, whose last table the characterisation cost guide gives, and the 2-core CI run of each closing note.
+       No search starts from a committed or earlier result: each bracket comes from the cell's clock-to-Q in the same run, and the rebuilt check of the central run compares a second characterisation with the committed Liberty.
+       The shares are not met yet, and each miss is a row of ``signoff/pending`` with its measured figure.
    * - R18 The central cells are judged twice
      - The central sign-off run alone took 80.3 core-minutes, 945 s of its 1202 s of wall time in the planted faults, against the 40 that the plan gave both runs.
        A configuration of the further cells that listed all ten cells would run drc, lvs, logic, arcs, rebuilt and the benches of the central four again.
@@ -256,8 +257,9 @@ budgets were recomputed from the measured runs.
        That is 5.6% and 2.3 ps apart, past 5% or 2 ps, so the central run could never pass.
      - medium
      - Each bit's RESET_B arcs are timed with fewer bits switching, in a state that agrees with the check's, and the datasheet gives the clear of all bits beside them (the architecture, section Characterisation).
-     - The arcs check of the central run, with each bit's RESET_B arcs timed in the arcs check's state (not built yet).
-       Until then the clear slew of Q1 is a listed miss.
+     - The arcs check of the central run.
+       Each bit's RESET_B arcs are timed with its half of the cell clearing (Q0 and Q1, or Q2 and Q3) and the other half already low, which is the arcs check's state for Q1, and the Liberty says so above each arc.
+       The datasheet of sp_dfrbp4_1 gives the clear of every bit at once, which tests/test_dfrbp4_crosscheck.py compares with a run of its own.
 
 Found in use
 ------------
@@ -285,8 +287,8 @@ Found in use
      - medium
      - A pending row whose reason starts with tool: says what was seen, and a small check of the project's own stands in.
        It re-simulates that entry by the characteriser's definition (both outputs at the table's load) and must fail on the scaled entry.
-     - The project's entry check and its tests, with the tool row central:tool:arcs_shared_outputs of the pending list.
-       On the built typical Liberty the entry reads 1405.0 ps in the table and 1404.9 ps in ngspice, and the scaled copy (983.5 ps) fails.
+     - The project's entry check and its tests, with the tool row brief:tool:arcs_shared_outputs  of the pending list.
+       In the typical Liberty of the run of ``make bench-char`` on 2026-12-20 (the characterisation cost guide) the entry reads 1405.1 ps in the table and 1405.0 ps in ngspice, and the scaled copy (983.6 ps) fails.
    * - W5 XN timed with X unloaded
      - The characteriser timed each output of sp_xnx2_1 with 1 fF on the other. In the earlier circuit XN came from X through an inverter, so with one sp_dca_1
        on each output, as in the block, the Liberty put XN 32 ps at most behind X where the bench xskew_sp_xnx2_1 gives 100 ps at typ.

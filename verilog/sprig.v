@@ -12,7 +12,7 @@ module sp_tgmux2_1 (X, A0, A1, S);
     (A0 => X) = (0.086, 0.087);
     (A1 => X) = (0.089, 0.084);
     if (~A0 & A1) (S => X) = (0.132, 0.128);
-    if (A0 & ~A1) (S => X) = (0.128, 0.109);
+    if (A0 & ~A1) (S => X) = (0.129, 0.110);
   endspecify
 endmodule
 `endcelldefine
@@ -27,14 +27,14 @@ module sp_xnx2_1 (X, XN, A, B);
   assign X = A ^ B;
   assign XN = ~(A ^ B);
   specify
-    if (~B) (A => X) = (0.398, 0.419);
-    if (B) (A => X) = (0.329, 0.354);
-    if (~A) (B => X) = (0.330, 0.448);
-    if (A) (B => X) = (0.410, 0.347);
-    if (B) (A => XN) = (0.403, 0.332);
-    if (~B) (A => XN) = (0.419, 0.398);
-    if (A) (B => XN) = (0.397, 0.413);
-    if (~A) (B => XN) = (0.448, 0.329);
+    if (~B) (A => X) = (0.400, 0.419);
+    if (B) (A => X) = (0.330, 0.359);
+    if (~A) (B => X) = (0.331, 0.448);
+    if (A) (B => X) = (0.411, 0.352);
+    if (B) (A => XN) = (0.404, 0.332);
+    if (~B) (A => XN) = (0.422, 0.400);
+    if (A) (B => XN) = (0.398, 0.414);
+    if (~A) (B => XN) = (0.451, 0.330);
   endspecify
 endmodule
 `endcelldefine
@@ -52,21 +52,21 @@ module sp_dca_1 (S1, CO1, S2, CO2, A, X, XN, CI1, CI2);
   assign CO2 = (XN & A) | (X & CI2);
   specify
     if (~CI1) (X => S1) = (0.193, 0.103);
-    if (CI1) (X => S1) = (0.119, 0.148);
-    if (~X) (CI1 => S1) = (0.090, 0.086);
-    if (X) (CI1 => S1) = (0.221, 0.170);
+    if (CI1) (X => S1) = (0.119, 0.149);
+    if (~X) (CI1 => S1) = (0.091, 0.086);
+    if (X) (CI1 => S1) = (0.221, 0.171);
     if (~CI1) (XN => S1) = (0.193, 0.103);
-    if (CI1) (XN => S1) = (0.119, 0.148);
+    if (CI1) (XN => S1) = (0.119, 0.149);
     (A => CO1) = (0.090, 0.086);
     if (~A & CI1) (X => CO1) = (0.119, 0.104);
     if (A & ~CI1) (X => CO1) = (0.119, 0.103);
-    (CI1 => CO1) = (0.089, 0.085);
+    (CI1 => CO1) = (0.090, 0.085);
     if (~A & CI1) (XN => CO1) = (0.119, 0.104);
     if (A & ~CI1) (XN => CO1) = (0.119, 0.103);
     if (~CI2) (X => S2) = (0.194, 0.103);
     if (CI2) (X => S2) = (0.119, 0.148);
-    if (~X) (CI2 => S2) = (0.090, 0.086);
-    if (X) (CI2 => S2) = (0.222, 0.171);
+    if (~X) (CI2 => S2) = (0.091, 0.086);
+    if (X) (CI2 => S2) = (0.222, 0.172);
     if (~CI2) (XN => S2) = (0.194, 0.103);
     if (CI2) (XN => S2) = (0.119, 0.148);
     (A => CO2) = (0.090, 0.086);
@@ -109,33 +109,33 @@ module sp_dfrbp4_1 (Q0, Q1, Q2, Q3, Q_N0, Q_N1, Q_N2, Q_N3, D0, D1, D2, D3, CLK,
   assign Q3 = IQ3;
   assign Q_N3 = ~IQ3;
   specify
-    (posedge CLK => (Q0 : D0)) = (0.389, 0.396);
-    (negedge RESET_B => (Q0 : 1'b0)) = (0.175, 0.175);
-    (posedge CLK => (Q1 : D1)) = (0.389, 0.396);
+    (posedge CLK => (Q0 : D0)) = (0.389, 0.395);
+    (negedge RESET_B => (Q0 : 1'b0)) = (0.176, 0.176);
+    (posedge CLK => (Q1 : D1)) = (0.389, 0.395);
     (negedge RESET_B => (Q1 : 1'b0)) = (0.176, 0.176);
-    (posedge CLK => (Q2 : D2)) = (0.390, 0.397);
+    (posedge CLK => (Q2 : D2)) = (0.389, 0.395);
     (negedge RESET_B => (Q2 : 1'b0)) = (0.176, 0.176);
-    (posedge CLK => (Q3 : D3)) = (0.389, 0.396);
-    (negedge RESET_B => (Q3 : 1'b0)) = (0.175, 0.175);
+    (posedge CLK => (Q3 : D3)) = (0.389, 0.395);
+    (negedge RESET_B => (Q3 : 1'b0)) = (0.176, 0.176);
     (posedge CLK => (Q_N0 : D0)) = (0.338, 0.302);
-    (negedge RESET_B => (Q_N0 : 1'b0)) = (0.336, 0.336);
+    (negedge RESET_B => (Q_N0 : 1'b0)) = (0.335, 0.335);
     (posedge CLK => (Q_N1 : D1)) = (0.338, 0.302);
     (negedge RESET_B => (Q_N1 : 1'b0)) = (0.335, 0.335);
-    (posedge CLK => (Q_N2 : D2)) = (0.339, 0.302);
+    (posedge CLK => (Q_N2 : D2)) = (0.338, 0.302);
     (negedge RESET_B => (Q_N2 : 1'b0)) = (0.335, 0.335);
     (posedge CLK => (Q_N3 : D3)) = (0.338, 0.302);
-    (negedge RESET_B => (Q_N3 : 1'b0)) = (0.336, 0.336);
-    $setuphold (posedge CLK, posedge D0, 0.142, -0.052, notifier);
-    $setuphold (posedge CLK, negedge D0, 0.091, 0.021, notifier);
-    $setuphold (posedge CLK, posedge D1, 0.142, -0.052, notifier);
-    $setuphold (posedge CLK, negedge D1, 0.091, 0.021, notifier);
-    $setuphold (posedge CLK, posedge D2, 0.142, -0.052, notifier);
-    $setuphold (posedge CLK, negedge D2, 0.091, 0.021, notifier);
-    $setuphold (posedge CLK, posedge D3, 0.142, -0.052, notifier);
-    $setuphold (posedge CLK, negedge D3, 0.091, 0.021, notifier);
-    $recrem (posedge RESET_B, posedge CLK, 0.150, -0.091, notifier);
-    $width (posedge CLK, 0.163, 0, notifier);
-    $width (negedge CLK, 0.225, 0, notifier);
+    (negedge RESET_B => (Q_N3 : 1'b0)) = (0.335, 0.335);
+    $setuphold (posedge CLK, posedge D0, 0.143, -0.054, notifier);
+    $setuphold (posedge CLK, negedge D0, 0.091, 0.020, notifier);
+    $setuphold (posedge CLK, posedge D1, 0.143, -0.054, notifier);
+    $setuphold (posedge CLK, negedge D1, 0.091, 0.020, notifier);
+    $setuphold (posedge CLK, posedge D2, 0.143, -0.054, notifier);
+    $setuphold (posedge CLK, negedge D2, 0.091, 0.020, notifier);
+    $setuphold (posedge CLK, posedge D3, 0.143, -0.054, notifier);
+    $setuphold (posedge CLK, negedge D3, 0.091, 0.020, notifier);
+    $recrem (posedge RESET_B, posedge CLK, 0.149, -0.090, notifier);
+    $width (posedge CLK, 0.164, 0, notifier);
+    $width (negedge CLK, 0.226, 0, notifier);
     $width (negedge RESET_B, 0.122, 0, notifier);
   endspecify
 endmodule

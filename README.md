@@ -130,6 +130,10 @@ search halves its interval or moves its bracket. Where ngspice passes a value an
 higher fail wins, so that the value found stays on the safe side. The clock-to-Q that sets the push-out comes
 from the delay tables at the smallest load, on a straight line between the two nearest slews for 0.51636 ns.
 
+The flip-flop decks use trapezoidal integration with trtol 1, reltol 1e-3 and chgtol 1e-15, and steps of at
+most 0.5 ns. A deck that stops on a time step too small runs again with gear integration, which the result
+names, and the leakage run always uses gear, because its steps of 5 ns ring with the trapezoidal rule.
+
 The Liberty depends on the extracted netlist, the models and these settings alone: no search starts from a
 committed or earlier result, and two runs on the same sources give the same file.
 
@@ -153,7 +157,7 @@ The specification's limits are the locked files `signoff/central.limits.toml` an
 They are copies made with `rsync -rl --exclude pending` from the project's lock and are never edited here.
 
 Where `signoff` cannot judge a figure as the library needs, the pending row starts with `tool:` and a check of
-the project's own stands in. One such row is open, `central:tool:arcs_shared_outputs`. Because X and XN of
+the project's own stands in. One such row is open, `brief:tool:arcs_shared_outputs`. Because X and XN of
 sp_xnx2_1 load each other, the arcs check accepts a slew of that cell anywhere between the other output at 1 fF
 and at the table's load, and it passed the fall slew from B to X with A low at 2.5074 ns and 0.108 pF scaled by
 0.7. `tests/test_entrycheck.py` covers the row. It re-simulates that entry by the characteriser's own
@@ -185,7 +189,12 @@ share from the start.
 characterisation against its share (see the characterisation cost guide in `doc/`). Every share that is not
 met is a row of `signoff/pending` with its measured figure.
 
-CI_RUNS_PLACEHOLDER
+The last run of `.ci/run` on a clean clone whose times were read in full, on 2026-12-20 at commit 1d2481b
+with 8 cores, took 2303 s and 125.8 core-minutes: 40.1 for characterisation, 4.7 for the project's tests and
+80.3 for `signoff run signoff/central.toml`, 945 s of whose wall time went to the planted faults. Since then
+sp_dfrbp4_1 is characterised from its own brackets instead of the committed Liberty, which costs it 55.55
+core-minutes at two corners in `make bench-char` against 26 seeded before, so CI is further over its budget,
+and the miss is listed in `signoff/pending`.
 
 ## Repository
 

@@ -75,24 +75,27 @@ brought the spread to 4.9 ps at the slow corner (finding W7 of the design review
 
 ## Results
 
-The figures below come from `signoff run signoff/central.toml` on 2026-12-20 with signoff 1.6c, on the build
-of this layout, with the Liberty of the first seeded characterisation (see Characterisation below).
+The drawn checks and the spread come from `signoff run signoff/central.toml` on 2026-12-20 with signoff 1.6c,
+on the build of this layout. The model checks come from `signoff run signoff/central.toml --only
+arcs,liberty,logic,rebuilt` on the same day, on the Liberty of the `make bench-char` run that the
+characterisation cost guide gives.
 
 | Figure | Value | Run |
 |---|---|---|
 | Width | 52.32 um at the prBoundary, 109 sites (binding row of 116 met; stretch row of 104 missed) | spec, which reads 52.80 um with the NWell |
 | Drawn checks | drc, abutment, lvs, pex, lef and original pass | the same run |
-| Model checks | logic (600 steps at each corner) and liberty pass; arcs passes all items of the cell but one | the same run |
-| Rebuilt views | LEF and Verilog equal the committed ones; each Liberty differs in a few constraint entries by 2 ps (8 at typ and 4 at slow in the CI run of 2026-12-20) | see Characterisation |
+| Model checks | logic (61 items over the four cells) and liberty pass; arcs passes every delay, slew, setup, hold, recovery, removal and pulse item of the cell | the model run |
+| Rebuilt views | CI_REBUILT | the CI run of the closing note |
 | Wiring capacitance | 70.5 fF, with 502 wire resistors | the same run, pex |
 | Clock-to-Q spread, typ | 1.37 ps (row at most 5 ps met) | the same run, bench clkq_sp_dfrbp4_1 |
 | Clock-to-Q spread, slow | 2.35 ps (row met; stretch row of 2 ps missed) | the same run, bench clkq_sp_dfrbp4_1 |
 | Planted faults | D0 and D2 swapped: caught by logic; one clock-to-Q entry halved: caught by arcs at the bend it makes | the same run, faults |
 
-The item of arcs that fails is the clear slew of Q1 at the slow corner, at an input slew of 0.3294 ns and
-1 fF: 43.9 ps in the Liberty against 41.6 ps when signoff simulates it (+5.6%, where 5% or 2 ps holds). The
-characteriser clears all four bits in one transient, while signoff's state has bits 2 and 3 low already, so
-their outputs do not switch with Q1. The item is listed in `signoff/pending`.
+In the model run arcs failed three leakage items of the cell, because the leakage run of that characterisation
+used trapezoidal steps of 5 ns, which rang (the typical state with every Q high read 3.8e5 pW against 1748 pW
+in ngspice). The leakage run uses gear integration since, and the committed Liberty comes from a run with it.
+The clear slew of Q1 at the slow corner, at 0.3294 ns and 1 fF, which the Liberty once timed with all four
+bits clearing and which failed arcs then, is timed with Q0 and Q1 clearing now and passes.
 
 The bench clkq_sp_dfrbp4_1 drives CLK from sg13g2_buf_1 and loads every Q and Q_N with 10 fF. It clocks a 1
 into every bit and then a 0, and prints each bit's delay from CLK to Q at 50% (same run):
@@ -119,9 +122,24 @@ Each bit's RESET_B arcs are timed with its half of the cell clearing (Q0 and Q1,
 half already holds Q low, as the Liberty notes above each arc. The same transients also time the clear of all
 four bits at once, which the table gives beside the Liberty's figures:
 
-CLEAR_PLACEHOLDER
+| Figure at 0.0966 ns and 0.0234 pF | typ: Liberty | typ: every bit | slow: Liberty | slow: every bit |
+|---|---|---|---|---|
+| RESET_B to Q, Q falling (ps) | 175.8 | 170.3 | 258.7 | 250.5 |
+| Slew of Q falling (ps) | 92.4 | 91.0 | 151.0 | 149.7 |
+| RESET_B to Q_N, Q_N rising (ps) | 335.1 | 336.3 | 519.3 | 521.8 |
+| Slew of Q_N rising (ps) | 110.2 | 110.6 | 170.9 | 171.6 |
 
-COST_PLACEHOLDER
+The Liberty takes the slower of a clear with CLK high and one with CLK low, and the clear of every bit is
+taken with CLK high alone, so the two columns differ by more than the number of bits that move. The figures
+come from the characterisation of `make bench-char` on 2026-12-20 (the run that the characterisation cost
+guide gives), whose timing tables the committed Liberty holds. tests/test_dfrbp4_crosscheck.py times the
+clear of every bit at this entry in a run of its own at typ.
+
+In that run the cell took 28.08 core-minutes at typ and 27.47 at slow, 55.55 in all against its share of 8,
+which is listed in `signoff/pending`. Each corner spends about 230 s on the delay tables and 1430 s on the
+constraint searches, which need 14 steps of one transient each, with 128 segments in the first. A search that
+fails outright (no capture, no clear) gives no measure to aim with, so it halves its bracket, and the brackets
+of the slowest ramps are several hundred ps wide.
 
 ## Timing and power
 

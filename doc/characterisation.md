@@ -3,13 +3,12 @@
 `make bench-char` measures what characterisation costs for each cell. It builds and extracts the four central
 cells (sp_tgmux2_1, sp_xnx2_1, sp_dca_1 and sp_dfrbp4_1) as `make` does, then characterises each of them at
 typ_1p20V_25C and slow_1p08V_125C in `build/bench`, each cell and corner in a process of its own and three
-processes at a time. It ends by writing the table `build/bench/char.md` and
-printing it. The command is a benchmark and not a test, so it runs outside CI, and a cell over its share does
-not fail it.
+processes at a time. It ends by writing the table `build/bench/char.md` and printing it. The command is a
+benchmark and not a test, so it runs outside CI, and a cell over its share does not fail it.
 
-The run is the same as that of `make char`, with the extracted netlists of `build/extracted` and the
-flip-flop constraint searches seeded from the committed Liberty. Only the output folder differs, so the
-Liberty in `build/lib` is left alone.
+The run is the same as that of `make char`, with the extracted netlists of `build/extracted`. Only the output
+folder differs, so the Liberty in `build/lib` is left alone. Because the characteriser starts from nothing but
+the netlist, the Liberty in `build/bench/lib` is the one that `make char` writes.
 
 ## Measurement
 
@@ -45,32 +44,41 @@ does.
 
 ## Results
 
-The table below is the run of `make bench-char` on 2026-12-20 at commit 71c1426, which holds the code before
-the characteriser rework. The machine has 8 cores (nproc) and was shared with other jobs while the run lasted,
-at a load average between 3 and 18, read each minute from the tenth minute on. The run took 2085 s of wall
-time, and the `bench-char` step took 4038 s of CPU, all but 1 s of which is in the eight runs below.
+The table below is the run of `make bench-char BENCH_JOBS=8` on 2026-12-20 at commit 7fcbda5, on a machine of
+8 cores (nproc) with the eight runs at once and a load average of 2 to 3 while the flip-flop ran alone. The run
+took 1691.9 s of wall time.
 
 | Cell | Corner | Core-minutes | Wall (s) | Parts (s) |
 |---|---|---|---|---|
-| sp_dca_1 | typ_1p20V_25C | 9.71 | 798.0 | none reported |
-| sp_dca_1 | slow_1p08V_125C | 8.99 | 722.9 | none reported |
-| sp_dfrbp4_1 | typ_1p20V_25C | 20.94 | 1430.3 | none reported |
-| sp_dfrbp4_1 | slow_1p08V_125C | 19.04 | 1179.7 | none reported |
-| sp_tgmux2_1 | typ_1p20V_25C | 1.09 | 93.9 | none reported |
-| sp_tgmux2_1 | slow_1p08V_125C | 1.19 | 106.1 | none reported |
-| sp_xnx2_1 | typ_1p20V_25C | 3.13 | 273.0 | none reported |
-| sp_xnx2_1 | slow_1p08V_125C | 3.20 | 284.1 | none reported |
+| sp_dca_1 | typ_1p20V_25C | 4.83 | 292.9 | none reported |
+| sp_dca_1 | slow_1p08V_125C | 4.76 | 287.9 | none reported |
+| sp_dfrbp4_1 | typ_1p20V_25C | 28.08 | 1691.9 | leakage 19.0, delay tables 232.5, constraints 1440.3 |
+| sp_dfrbp4_1 | slow_1p08V_125C | 27.47 | 1654.6 | leakage 18.3, delay tables 213.2, constraints 1423.1 |
+| sp_tgmux2_1 | typ_1p20V_25C | 0.81 | 49.1 | none reported |
+| sp_tgmux2_1 | slow_1p08V_125C | 0.78 | 47.1 | none reported |
+| sp_xnx2_1 | typ_1p20V_25C | 1.87 | 114.1 | none reported |
+| sp_xnx2_1 | slow_1p08V_125C | 1.84 | 111.3 | none reported |
 
 | Cell | Core-minutes at typ_1p20V_25C and slow_1p08V_125C | Share | Result |
 |---|---|---|---|
-| sp_dca_1 | 18.70 | 3 | over |
-| sp_dfrbp4_1 | 39.98 | 8 | over |
-| sp_tgmux2_1 | 2.28 | 2 | over |
-| sp_xnx2_1 | 6.33 | 2 | over |
+| sp_dca_1 | 9.59 | 3 | over |
+| sp_dfrbp4_1 | 55.55 | 8 | over |
+| sp_tgmux2_1 | 1.58 | 2 | met |
+| sp_xnx2_1 | 3.71 | 2 | over |
 
-The four cells took 67.29 core-minutes against shares of 15. The characteriser of this commit reports no
-parts, so the flip-flop rows have none.
+The four cells took 70.43 core-minutes against shares of 15. The pin figures of the flip-flop come from the
+table runs and from the leakage run, so its leakage part is their own cost. Its constraint searches took 14
+steps at each corner, with 128 segments in the first step and fewer in each step after it, about 1.1 to 1.9 s of CPU
+for each segment. The leakage run of that commit used trapezoidal steps of 5 ns, which rang and gave a wrong
+cell leakage. The next commit runs it with gear, in 16.4 s at typ and 16.5 s at slow, and its Liberty is the
+committed one.
 
-Note that the CPU time depends on the load of the machine. Right after this run, at a load average of about 3,
-`sprig bench-char sp_tgmux2_1 sp_xnx2_1 --jobs 2` on the same commit took 1.76 core-minutes for sp_tgmux2_1
-(met) and 6.23 for sp_xnx2_1, so compare runs made at a similar load.
+The same command on the commit before, 0691fec, took 3.63 and 3.57 core-minutes at the two corners of sp_dca_1
+and 1.58 and 1.63 at those of sp_xnx2_1 at a lower load, and its flip-flop delay tables took 153.5 and
+154.3 s, so the CPU time of one run can differ from the next by a third on this machine. That run stopped at
+a removal search that the aimed steps kept from converging, which the commit of the table above fixed.
+
+Before the characteriser was reworked, the same command at commit 71c1426, three runs at a time on a busier
+machine, took 39.98 core-minutes for sp_dfrbp4_1 with its searches seeded from the committed Liberty, 18.70
+for sp_dca_1, 6.33 for sp_xnx2_1 and 2.28 for sp_tgmux2_1. Started cold, the characteriser of that time took
+65 core-minutes for sp_dfrbp4_1 (a run of 2026-12-19).
