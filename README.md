@@ -189,12 +189,20 @@ share from the start.
 characterisation against its share (see the characterisation cost guide in `doc/`). Every share that is not
 met is a row of `signoff/pending` with its measured figure.
 
-The last run of `.ci/run` on a clean clone whose times were read in full, on 2026-12-20 at commit 1d2481b
-with 8 cores, took 2303 s and 125.8 core-minutes: 40.1 for characterisation, 4.7 for the project's tests and
-80.3 for `signoff run signoff/central.toml`, 945 s of whose wall time went to the planted faults. Since then
-sp_dfrbp4_1 is characterised from its own brackets instead of the committed Liberty, which costs it 55.55
-core-minutes at two corners in `make bench-char` against 26 seeded before, so CI is further over its budget,
-and the miss is listed in `signoff/pending`.
+Two runs of `.ci/run` on clean clones of commit a2882d8 on 2026-12-20, one held to 6 cores (taskset -c 2-7)
+and one to 2 cores (taskset -c 0,1) at the same time, gave these step times:
+
+| Step | 6 cores: wall (s) | 6 cores: core-minutes | 2 cores: wall (s) | 2 cores: core-minutes |
+|---|---|---|---|---|
+| Characterisation of the four cells, two corners each | 1441 | 60.8 | 1792 | 59.5 |
+| The project's tests | 603 | 10.0 | 582 | 9.7 |
+
+Their sign-off runs took more than 40 minutes on 6 cores and had not ended after 40 minutes on 2 cores, so
+CI is far over its budget of 100 core-minutes and 60 minutes on 2 cores (row brief:budget:ci). Before the
+characteriser was reworked, the run of 2026-12-20 at commit 1d2481b on 8 cores took 2303 s and 125.8
+core-minutes, 80.3 of them in `signoff run signoff/central.toml`. sp_dfrbp4_1 is characterised from its own
+brackets now instead of the committed Liberty, which costs it 45 to 56 core-minutes at two corners against
+26 seeded before.
 
 ## Repository
 

@@ -75,27 +75,28 @@ brought the spread to 4.9 ps at the slow corner (finding W7 of the design review
 
 ## Results
 
-The drawn checks and the spread come from `signoff run signoff/central.toml` on 2026-12-20 with signoff 1.6c,
-on the build of this layout. The model checks come from `signoff run signoff/central.toml --only
-arcs,liberty,logic,rebuilt` on the same day, on the Liberty of the `make bench-char` run that the
-characterisation cost guide gives.
+The drawn checks, the spread and the planted faults come from `signoff run signoff/central.toml` on 2026-12-20
+with signoff 1.6c, on the build of this layout and the seeded Liberty of that day. The model checks and the
+rebuilt views come from the run of `.ci/run` on a clean clone of commit a2882d8 held to 6 cores (the CI run),
+which characterises every cell again before it signs off. The faults of that run had not ended when this was
+written.
 
 | Figure | Value | Run |
 |---|---|---|
 | Width | 52.32 um at the prBoundary, 109 sites (binding row of 116 met; stretch row of 104 missed) | spec, which reads 52.80 um with the NWell |
 | Drawn checks | drc, abutment, lvs, pex, lef and original pass | the same run |
-| Model checks | logic (61 items over the four cells) and liberty pass; arcs passes every delay, slew, setup, hold, recovery, removal and pulse item of the cell | the model run |
-| Rebuilt views | CI_REBUILT | the CI run of the closing note |
+| Model checks | logic (61 items over the four cells), liberty (52 items) and arcs (636 items, leakage included) pass | the CI run |
+| Rebuilt views | LEF, Verilog and both Liberty files equal the committed ones, after a characterisation of its own | the CI run |
 | Wiring capacitance | 70.5 fF, with 502 wire resistors | the same run, pex |
 | Clock-to-Q spread, typ | 1.37 ps (row at most 5 ps met) | the same run, bench clkq_sp_dfrbp4_1 |
 | Clock-to-Q spread, slow | 2.35 ps (row met; stretch row of 2 ps missed) | the same run, bench clkq_sp_dfrbp4_1 |
-| Planted faults | D0 and D2 swapped: caught by logic; one clock-to-Q entry halved: caught by arcs at the bend it makes | the same run, faults |
+| Planted faults | D0 and D2 swapped: caught by logic; one clock-to-Q entry halved: caught by arcs at the bend it makes | the signoff run of the seeded Liberty |
 
-In the model run arcs failed three leakage items of the cell, because the leakage run of that characterisation
-used trapezoidal steps of 5 ns, which rang (the typical state with every Q high read 3.8e5 pW against 1748 pW
-in ngspice). The leakage run uses gear integration since, and the committed Liberty comes from a run with it.
 The clear slew of Q1 at the slow corner, at 0.3294 ns and 1 fF, which the Liberty once timed with all four
-bits clearing and which failed arcs then, is timed with Q0 and Q1 clearing now and passes.
+bits clearing and which failed arcs then, is timed with Q0 and Q1 clearing now and passes. A model run on the
+Liberty of the `make bench-char` run failed three leakage items of the cell, because that run's leakage used
+trapezoidal steps of 5 ns, which rang (the typical state with every Q high read 3.8e5 pW against 1748 pW in
+ngspice). The leakage run uses gear integration since, and the committed Liberty comes from a run with it.
 
 The bench clkq_sp_dfrbp4_1 drives CLK from sg13g2_buf_1 and loads every Q and Q_N with 10 fF. It clocks a 1
 into every bit and then a 0, and prints each bit's delay from CLK to Q at 50% (same run):
@@ -148,20 +149,23 @@ constraints at the sharpest data and clock edges of the grid (0.0186 ns), from t
 
 | Figure | typ | slow |
 |---|---|---|
-| CLK to Q, Q rising / falling (ps) | 388.9 / 395.7 | 605.9 / 617.8 |
-| CLK to Q_N, Q_N rising / falling (ps) | 338.4 / 302.0 | 522.9 / 463.8 |
-| RESET_B to Q, Q falling (ps) | 175.4 | 257.7 |
-| RESET_B to Q_N, Q_N rising (ps) | 336.4 | 521.8 |
-| Setup, D rising / falling (ps) | 142.4 / 90.5 | 247.6 / 153.3 |
-| Hold, D rising / falling (ps) | -52.3 / 20.7 | -90.8 / 44.4 |
-| Recovery / removal of RESET_B (ps) | 150.4 / -91.1 | 258.5 / -162.3 |
-| Minimum pulse width, CLK high / low (ps) | 163.0 / 225.1 | 265.9 / 371.1 |
-| Minimum pulse width, RESET_B low (ps) | 122.3 | 189.9 |
-| Pin capacitance, D / CLK / RESET_B (fF) | 2.70 / 4.69 / 28.8 | 2.58 / 4.55 / 28.2 |
-| Clock energy with D held, rise plus fall (fJ) | 73.9 | 59.3 |
-| Mean leakage (pW) | 1811 | 8224 |
+| CLK to Q, Q rising / falling (ps) | 389.0 / 395.4 | 606.0 / 617.7 |
+| CLK to Q_N, Q_N rising / falling (ps) | 338.1 / 302.2 | 522.9 / 464.3 |
+| RESET_B to Q, Q falling (ps) | 175.8 | 258.7 |
+| RESET_B to Q_N, Q_N rising (ps) | 335.1 | 519.3 |
+| Setup, D rising / falling (ps) | 142.9 / 91.1 | 245.9 / 153.5 |
+| Hold, D rising / falling (ps) | -53.6 / 19.9 | -88.7 / 44.5 |
+| Recovery / removal of RESET_B (ps) | 149.2 / -89.8 | 257.8 / -158.2 |
+| Minimum pulse width, CLK high / low (ps) | 164.4 / 226.1 | 267.9 / 373.1 |
+| Minimum pulse width, RESET_B low (ps) | 122.4 | 189.3 |
+| Rise capacitance, D / CLK / RESET_B (fF) | 2.75 / 4.72 / 28.7 | 2.61 / 4.56 / 28.1 |
+| Clock energy with D held, rise plus fall (fJ) | 74.6 | 60.0 |
+| Mean leakage (pW) | 1810 | 8223 |
 
-RESET_B carries 28.8 fF, because its Metal3 line runs the whole cell and each bit has three gate columns on it.
+These figures differ from those of the seeded Liberty before it by at most 4.1 ps (the removal at the slow
+corner), and the clock and clear delays by at most 2.5 ps.
+
+RESET_B carries 28.7 fF, because its Metal3 line runs the whole cell and each bit has three gate columns on it.
 The clock phases are slow: at the slow corner CKN crosses 50% 108 ps after CLK and CKP 228 ps after it, on
 the four bits' gates and the Metal3 lines. Most of the difference from the kit's flip-flop in clock-to-Q
 below comes from there and from the slave NAND, which drives Q's inverter through F.
