@@ -197,7 +197,8 @@ and one to 2 cores (taskset -c 0,1) at the same time, gave these step times:
 | Characterisation of the four cells, two corners each | 1441 | 60.8 | 1792 | 59.5 |
 | The project's tests | 603 | 10.0 | 582 | 9.7 |
 
-Their sign-off runs took more than 40 minutes on 6 cores and had not ended after 40 minutes on 2 cores, so
+The run on 6 cores ended green in 6033 s and 246.55 core-minutes, its sign-off with faults taking about 66 minutes,
+and the run on 2 cores had not ended after its sign-off had run 55 minutes, so
 CI is far over its budget of 100 core-minutes and 60 minutes on 2 cores (row brief:budget:ci). Before the
 characteriser was reworked, the run of 2026-12-20 at commit 1d2481b on 8 cores took 2303 s and 125.8
 core-minutes, 80.3 of them in `signoff run signoff/central.toml`. sp_dfrbp4_1 is characterised from its own
