@@ -4,8 +4,10 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SPRIG := $(PYTHON) -m sprig.cli
 STEP := scripts/step
-CONFIGS := signoff/central.toml
-CELLS := sp_tgmux2_1 sp_xnx2_1 sp_dca_1 sp_dfrbp4_1
+CONFIGS := signoff/central.toml signoff/central-dfrbp4.toml
+CENTRAL := sp_tgmux2_1 sp_xnx2_1 sp_dca_1
+CENTRAL_FLOPS := sp_dfrbp4_1
+CELLS := $(CENTRAL) $(CENTRAL_FLOPS)
 CORNERS := typ,slow
 OTHER_CORNERS := fast_1p32V_m40C,typ_1p50V_25C,slow_1p35V_125C,fast_1p65V_m40C
 BENCH_JOBS := 3
@@ -28,7 +30,8 @@ cells: $(VENV)/ready
 
 # netlists with parasitics, as signoff simulates them
 extract: cells
-	@$(STEP) extract signoff extract signoff/central.toml $(CELLS)
+	@$(STEP) extract sh -c 'signoff extract signoff/central.toml $(CENTRAL) && \
+		signoff extract signoff/central-dfrbp4.toml $(CENTRAL_FLOPS)'
 
 # Liberty at the typical and slow corners
 char: extract
@@ -38,9 +41,11 @@ char: extract
 bench-char: extract
 	@$(STEP) bench-char $(SPRIG) bench-char $(CELLS) --out build/bench --jobs $(BENCH_JOBS)
 
-# merged Liberty, LEF and Verilog with delays from the typical Liberty
+# merged Liberty, LEF and Verilog with delays from the typical Liberty, and each configuration's own Liberty
 views: char
 	@$(STEP) views $(SPRIG) views $(CELLS) --out build
+	@$(STEP) "views of central" $(SPRIG) views $(CENTRAL) --part central --out build
+	@$(STEP) "views of central-dfrbp4" $(SPRIG) views $(CENTRAL_FLOPS) --part central-dfrbp4 --out build
 
 # Liberty at the kit's other corners, outside CI
 corners: extract
@@ -56,8 +61,12 @@ commit-views:
 test: $(VENV)/ready
 	@$(STEP) tests $(PYTHON) -m pytest -v -p no:cacheprovider
 
+# each configuration in turn, then the time of each of its checks and faults
 signoff: views
-	@for config in $(CONFIGS); do $(STEP) "signoff $$config" signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do \
+		$(STEP) "signoff $$config" signoff run $$config || exit 1; \
+		$(SPRIG) signoff-times build/signoff/$$(basename $$config .toml) || exit 1; \
+	done
 
 pending:
 	@echo "[make] open items in signoff/pending:"

@@ -9,7 +9,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from sprig import KIT, ROOT, bench, build, draw, logic, pcells, pins, template
+from sprig import KIT, ROOT, bench, build, draw, logic, pcells, pins, signofftimes, template
 from sprig.char import liberty as liberty_writer
 from sprig.char import run as char_run
 from sprig.char import sequential as char_sequential
@@ -195,6 +195,12 @@ def command_views(args):
     numbers = template.load()
     names = cell_names(args)
     out = Path(args.out)
+    if args.part:
+        # each sign-off configuration reads a library of its own cells only
+        with Step(f"Liberty of {args.part}"):
+            for corner in numbers["corner"]:
+                print(f"    {library.write_liberty(names, corner, numbers, out, args.part)}")
+        return
     if args.corner:
         # the other corners get Liberty alone, since LEF and Verilog follow the typical corner
         with Step("library Liberty"):
@@ -289,6 +295,12 @@ def cell_names(args, drafts=False):
     return names
 
 
+def command_signoff_times(args):
+    for folder in args.folders:
+        with Step(f"times of {folder}"):
+            print(signofftimes.table(folder), end="")
+
+
 def add_cells(parser):
     parser.add_argument("names", nargs="*", metavar="NAME")
     parser.add_argument("--all", action="store_true", help="every cell of the library")
@@ -327,7 +339,13 @@ def main(argv=None):
     views = add_cells(commands.add_parser("views", help="merged Liberty, LEF and Verilog of the characterised cells"))
     views.add_argument("--out", default="build", help="build folder (default build)")
     views.add_argument("--corner", default="", help="write only the Liberty of these corners")
+    views.add_argument("--part", default="",
+                       help="write only the Liberty of these cells, in OUT/lib/PART/, for a sign-off configuration")
     views.set_defaults(run=command_views)
+
+    times = commands.add_parser("signoff-times", help="wall time of each check and planted fault of signoff runs")
+    times.add_argument("folders", nargs="+", metavar="FOLDER", help="a run's folder, such as build/signoff/central")
+    times.set_defaults(run=command_signoff_times)
 
     compare_parser = commands.add_parser("compare", help="a cell against its nearest kit cell, after extraction")
     compare_parser.add_argument("name")
@@ -345,7 +363,7 @@ def main(argv=None):
     except (build.UnknownCell, template.TemplateError, draw.DrawError, lef.LefError,
             cdl.SchematicError, pins.PinError, logic.LogicError, char_run.CharError, DeckError, WaveError,
             liberty_writer.LibertyError, library.ViewError, verilog.DelayError, CompareError, BisectError,
-            bench.BenchError, ValueError) as error:
+            bench.BenchError, signofftimes.TimesError, ValueError) as error:
         print(f"sprig: {error}", file=sys.stderr)
         return 1
     return 0

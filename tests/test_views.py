@@ -80,3 +80,22 @@ def test_result_of_another_corner_fails(tmp_path):
     path.write_text(json.dumps(RESULT))
     with pytest.raises(library.ViewError, match="another cell or corner"):
         library.read_result(tmp_path, CELL, slow)
+
+
+def test_part_holds_only_its_cells(tmp_path):
+    numbers = template.load()
+    typical = numbers["corner"][0]
+    path = library.result_path(tmp_path, CELL, typical)
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(RESULT))
+    merged = library.write_liberty([CELL], typical, numbers, tmp_path).read_text()
+    part = library.write_liberty([CELL], typical, numbers, tmp_path, "central")
+    assert part == tmp_path / "lib" / "central" / "sprig_typ_1p20V_25C.lib"
+    assert part.read_text() == merged
+
+
+@pytest.mark.parametrize("name", ["../lib", "a/b", "Central"])
+def test_part_name_must_be_plain(tmp_path, name):
+    numbers = template.load()
+    with pytest.raises(library.ViewError, match="plain configuration name"):
+        library.write_liberty([CELL], numbers["corner"][0], numbers, tmp_path, name)

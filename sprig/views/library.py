@@ -1,6 +1,7 @@
 """Library views: merged Liberty, LEF and Verilog"""
 
 import json
+import re
 from pathlib import Path
 
 from sprig import ROOT, pcells
@@ -81,13 +82,16 @@ def write_cell_liberty(result, numbers, out, generator="sprig char"):
     return path
 
 
-def write_liberty(cells, corner, numbers, out):
+def write_liberty(cells, corner, numbers, out, part=""):
+    """The library of the cells at one corner; a part is a sign-off configuration's own subset, in lib/PART/"""
+    if part and not re.fullmatch(r"[a-z0-9][a-z0-9_-]*", part):
+        raise ViewError(f"part {part!r} is not a plain configuration name")
     results = [read_result(out, cell, corner) for cell in cells]
     grid = results[0]
     groups = [cell_group(result, numbers) for result in results]
     text = liberty.library(library_name(corner), corner, grid["slews_ns"], grid["loads_pf"], groups, GENERATOR,
                            extra_templates(results, numbers))
-    path = Path(out) / "lib" / f"{library_name(corner)}.lib"
+    path = Path(out) / "lib" / part / f"{library_name(corner)}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
