@@ -6,11 +6,13 @@ SPRIG := $(PYTHON) -m sprig.cli
 STEP := scripts/step
 CONFIGS := signoff/central.toml
 CELLS := sp_tgmux2_1 sp_xnx2_1 sp_dca_1 sp_dfrbp4_1
+ABUT_LEFT := sp_tgmux2_1,sp_xnx2_1,sp_dca_1
+ABUT_RIGHT := sp_dfrbp4_1
 CORNERS := typ,slow
 OTHER_CORNERS := fast_1p32V_m40C,typ_1p50V_25C,slow_1p35V_125C,fast_1p65V_m40C
 BENCH_JOBS := 3
 
-.PHONY: all cells extract char bench-char views corners commit-views check test signoff pending clean
+.PHONY: all cells abut extract char bench-char views corners commit-views check test signoff pending clean
 
 all: views
 
@@ -25,6 +27,10 @@ $(VENV)/ready: pyproject.toml
 # cells through their PCells: GDS, CDL, LEF and Verilog
 cells: $(VENV)/ready
 	@$(STEP) cells $(SPRIG) cell $(CELLS) --out build
+
+# the cells that signoff checks in separate configurations, side by side through the kit's DRC decks
+abut: cells
+	@$(STEP) abut $(SPRIG) abut --left $(ABUT_LEFT) --right $(ABUT_RIGHT) --out build/abut
 
 # netlists with parasitics, as signoff simulates them
 extract: cells
@@ -63,7 +69,7 @@ pending:
 	@echo "[make] open items in signoff/pending:"
 	@grep -v -E '^\s*(#|$$)' signoff/pending || echo "[make] none"
 
-check: views test signoff pending
+check: views abut test signoff pending
 
 clean:
 	rm -rf build

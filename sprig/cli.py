@@ -9,7 +9,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from sprig import KIT, ROOT, bench, build, draw, logic, pcells, pins, template
+from sprig import KIT, ROOT, abutment, bench, build, draw, logic, pcells, pins, template
 from sprig.char import liberty as liberty_writer
 from sprig.char import run as char_run
 from sprig.char import sequential as char_sequential
@@ -277,6 +277,20 @@ def command_compare(args):
             print(text)
 
 
+def command_abut(args):
+    left = [name for name in args.left.split(",") if name]
+    right = [name for name in args.right.split(",") if name]
+    gds = {name: Path(args.gds.replace("{cell}", name)) for name in left + right}
+    with Step(f"abutment of {', '.join(left)} with {', '.join(right)}"):
+        array, reports = abutment.check(left, right, gds, Path(args.out))
+    failed = [report.name for report in reports if report.failure]
+    found = sum(report.count for report in reports)
+    if failed or found:
+        counts = ", ".join(f"{report.name} {'failed' if report.failure else report.count}" for report in reports)
+        raise abutment.AbutmentError(f"abutment fails: {counts}")
+    print(f"[sprig] abutment clean: {len(array.pairs)} slots, zero items in {len(reports)} deck runs")
+
+
 def cell_names(args, drafts=False):
     """Named cells; drafts admits cells whose PCell is not registered yet"""
     known = set(pcells.CELLS) | (set(library.DRAFTS) if drafts else set())
@@ -336,6 +350,13 @@ def main(argv=None):
     compare_parser.add_argument("--out", default="build", help="build folder that holds extracted/ (default build)")
     compare_parser.set_defaults(run=command_compare)
 
+    abut = commands.add_parser("abut", help="each cell of one group beside each of another, through the kit's DRC")
+    abut.add_argument("--left", required=True, help="first group, comma-separated")
+    abut.add_argument("--right", required=True, help="second group, comma-separated")
+    abut.add_argument("--gds", default="build/gds/{cell}.gds", help="GDS of each cell (default %(default)s)")
+    abut.add_argument("--out", default="build/abut", help="output folder (default %(default)s)")
+    abut.set_defaults(run=command_abut)
+
     args = parser.parse_args(argv)
     if args.kit != KIT:
         print(f"sprig: kit {args.kit!r} is not supported; SPRIG cells are drawn for {KIT} only", file=sys.stderr)
@@ -345,7 +366,7 @@ def main(argv=None):
     except (build.UnknownCell, template.TemplateError, draw.DrawError, lef.LefError,
             cdl.SchematicError, pins.PinError, logic.LogicError, char_run.CharError, DeckError, WaveError,
             liberty_writer.LibertyError, library.ViewError, verilog.DelayError, CompareError, BisectError,
-            bench.BenchError, ValueError) as error:
+            bench.BenchError, abutment.AbutmentError, ValueError) as error:
         print(f"sprig: {error}", file=sys.stderr)
         return 1
     return 0

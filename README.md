@@ -27,7 +27,7 @@ You need the ihp-sg13g2 PDK under `$PDK_ROOT`, Python 3.11 as `python3.11`, KLay
 and the sign-off command `signoff`. Two commands build and check the library in a fresh clone:
 
     make          # the cells, their extracted netlists, Liberty at two corners and the library views
-    make check    # the same, then the project's tests and signoff run signoff/central.toml
+    make check    # the same, then the abutment check, the project's tests and signoff run signoff/central.toml
 
 The first of them creates the Python environment `build/venv` from `pyproject.toml` and installs the package
 `sprig` in it. Both commands make it again when `pyproject.toml` is newer, and every Python step runs in it.
@@ -169,6 +169,32 @@ input, with index positions counted from 0:
 
 It prints the table value against ngspice and exits with 0 for a pass, 1 for a fail and 2 where it cannot run.
 
+### Abutment across configurations
+
+`signoff` checks the abutment of the row cells of one configuration only, so cells that are signed off in
+separate configurations never meet in its array. `make abut`, which `make check` runs before the tests, checks
+sp_tgmux2_1, sp_xnx2_1 and sp_dca_1 against sp_dfrbp4_1 with the same decks:
+
+    build/venv/bin/python -m sprig.cli abut --left sp_tgmux2_1,sp_xnx2_1,sp_dca_1 --right sp_dfrbp4_1 --out build/abut
+
+Every cell of the first group is placed beside every cell of the second, in both orders and in both horizontal
+orientations (R0 and MY), which gives 8 slots for each pair of cells. Each slot is repeated in a row above and a
+row below, with the order reversed and mirrored (MX), so that the cells also meet across the VDD and the VSS
+rail. The slots are 10 sites apart, so a violation belongs to one slot, and the command prints the slot of each.
+The array is written to `build/abut/abutment.gds`, and the kit's decks run on it three times, one thread each,
+as `signoff` runs them on its own array:
+
+| Run | Deck | Mode | Switches besides no_recommended=false |
+|---|---|---|---|
+| back | ihp-sg13g2.drc | flat | no_feol |
+| extra | rule_decks/sg13g2_maximal.drc | flat | none |
+| front | ihp-sg13g2.drc | deep | no_beol, no_offgrid, no_angle, no_pin, no_forbidden |
+
+Each run leaves NAME.lyrdb, NAME.log and the command line in NAME.cmd. The check passes only when every report
+reads back with zero items. A deck that exits non-zero and a report that is missing or cannot be parsed fail
+it. The four cells pass. The run takes about 90 s on one core, 55 s of it in the maximal deck, and the tests in
+`tests/test_abutment.py` take about 100 s more.
+
 ## CI budget
 
 CI must end within 60 minutes on a machine with as few as 2 cores. The whole of `make check` must therefore fit
@@ -209,7 +235,7 @@ brackets now instead of the committed Liberty, which costs it 45 to 56 core-minu
 
 | Path | Contents |
 |---|---|
-| sprig/ | the Python package: command line, template reader, drawing kit, PCells, view writers, characteriser, kit comparison, entry check |
+| sprig/ | the Python package: command line, template reader, drawing kit, PCells, view writers, characteriser, kit comparison, entry check, abutment check |
 | tech/template.toml | row template numbers and corners |
 | cells/ | schematics (NAME.spice) and datasheets (NAME.md) |
 | benches/ | ngspice decks that `signoff` runs at both corners on the extracted netlists |
