@@ -8,11 +8,14 @@ CONFIGS := signoff/central.toml signoff/central-dfrbp4.toml
 CENTRAL := sp_tgmux2_1 sp_xnx2_1 sp_dca_1
 CENTRAL_FLOPS := sp_dfrbp4_1
 CELLS := $(CENTRAL) $(CENTRAL_FLOPS)
+comma := ,
+empty :=
+space := $(empty) $(empty)
 CORNERS := typ,slow
 OTHER_CORNERS := fast_1p32V_m40C,typ_1p50V_25C,slow_1p35V_125C,fast_1p65V_m40C
 BENCH_JOBS := 3
 
-.PHONY: all cells extract char bench-char views corners commit-views check test signoff pending clean
+.PHONY: all cells abut extract char bench-char views corners commit-views check test signoff pending clean
 
 all: views
 
@@ -27,6 +30,10 @@ $(VENV)/ready: pyproject.toml
 # cells through their PCells: GDS, CDL, LEF and Verilog
 cells: $(VENV)/ready
 	@$(STEP) cells $(SPRIG) cell $(CELLS) --out build
+
+# the cells of the two configurations side by side through the kit's DRC decks, which signoff never places together
+abut: cells
+	@$(STEP) abut $(SPRIG) abut --left $(subst $(space),$(comma),$(CENTRAL)) --right $(subst $(space),$(comma),$(CENTRAL_FLOPS)) --out build/abut
 
 # netlists with parasitics, as signoff simulates them
 extract: cells
@@ -72,7 +79,7 @@ pending:
 	@echo "[make] open items in signoff/pending:"
 	@grep -v -E '^\s*(#|$$)' signoff/pending || echo "[make] none"
 
-check: views test signoff pending
+check: views abut test signoff pending
 
 clean:
 	rm -rf build
