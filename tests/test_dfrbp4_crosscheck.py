@@ -22,11 +22,17 @@ DELAY_SHARE, DELAY_PS = 0.05, 10.0
 
 # setup: D of each bit rises OFFSET before CLK, both edges at the sharpest constraint slew (18.6 ps from 20 to
 # 80%), 1 fF on every output, the Liberty's criterion of a clock-to-Q pushed out by at most 10%
-OFFSETS_PS = list(range(0, 252, 4))
+COARSE_PS, FINE_PS = 32, 4
+COARSE_OFFSETS_PS = list(range(0, 248, COARSE_PS)) + [248]
 REFERENCE_PS = 1000
 EDGE_NS = 0.0186 / 0.6
-CLOCK_NS = 2.0
 SETUP_PS = 8.0
+
+# RESET_B has risen 350 ps before the reference bit's D, the earliest D edge. In a sweep of every offset each Q
+# settled within 0.5 ns of CLK, so its end level is read 1 ns after CLK.
+RELEASE_NS = 0.2
+CLOCK_NS = 1.6
+END_NS = 1.0
 
 
 def close(measured, expected, share, least):
@@ -96,7 +102,7 @@ def test_clock_to_q_against_the_bench(tmp_path, libraries):
     assert close(measured[1], fall, DELAY_SHARE, DELAY_PS)
 
 
-# setup by a sweep of offsets, one transient
+# setup by a coarse sweep of offsets and a fine one inside its bracket, one transient each
 def sweep_deck(offsets, vdd):
     """Instances enough for one bit per offset, all clocked at once; the last bit has ample setup"""
     bits = offsets + [REFERENCE_PS]
@@ -104,7 +110,7 @@ def sweep_deck(offsets, vdd):
     clock = CLOCK_NS
     lines = [f"Setup sweep of {CELL}",
              f"vclk clk 0 pwl(0 0 {clock}n 0 {clock + EDGE_NS:.4f}n {{vdd}})",
-             "vreset reset_b 0 pwl(0 0 0.5n 0 0.55n {vdd})",
+             f"vreset reset_b 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.05:.2f}n {{vdd}})",
              "vsupply vdd 0 {vdd}"]
     for index, offset in enumerate(bits):
         start = clock - offset / 1000
@@ -116,12 +122,12 @@ def sweep_deck(offsets, vdd):
         lines.append(f"x{instance} {' '.join(nets)} clk reset_b {' '.join(outputs + inverted)} vdd 0 {CELL}")
         lines += [f"c{net} {net} 0 1f" for net in outputs + inverted]
     half = vdd / 2
-    lines += [".control", f"tran 1p {clock + 2.5}n 0 5p",
+    lines += [".control", f"tran 1p {clock + END_NS + 0.1}n 0 5p",
               f"meas tran tclk when v(clk)={half} rise=1 td={clock - 0.1}n"]
     for index in range(len(bits)):
         lines.append(f"let tq{index} = 1")
         lines.append(f"meas tran tq{index} when v(q{index})={half} rise=1 td={clock - 0.1}n")
-        lines.append(f"meas tran end{index} find v(q{index}) at={clock + 2.4}n")
+        lines.append(f"meas tran end{index} find v(q{index}) at={clock + END_NS}n")
         lines.append(f"let delay{index} = (tq{index} - tclk) * 1e12")
         lines.append(f"echo delay_ps_{index} = $&delay{index}")
         lines.append(f"echo end_v_{index} = $&end{index}")
@@ -165,6 +171,57 @@ def test_least_setup_needs_a_failing_start_and_a_passing_end():
         least_setup([0, 4], [900], [1.2, 1.2], 300, 1.2)
 
 
+def bracket(offsets, least, step):
+    """Offsets in steps of step from the swept offset below least up to least"""
+    ordered = sorted(offsets)
+    assert len(set(ordered)) == len(ordered), "every offset is swept once"
+    assert least in ordered, f"{least} ps is not a swept offset"
+    position = ordered.index(least)
+    assert position > 0, f"{least} ps is the first offset, so no failing offset lies below it"
+    below = ordered[position - 1]
+    assert (least - below) % step == 0, f"{step} ps steps do not divide {below} to {least} ps"
+    return list(range(below, least + step, step))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bracket_in_both_orders(order):
+    assert bracket([0, 32, 64, 96][::order], 64, 4) == [32, 36, 40, 44, 48, 52, 56, 60, 64]
+
+
+def test_bracket_just_past_each_limit():
+    assert bracket([0, 32, 64], 32, 4) == [0, 4, 8, 12, 16, 20, 24, 28, 32]
+    assert bracket([0, 32, 224, 248], 248, 4) == [224, 228, 232, 236, 240, 244, 248]
+
+
+def test_bracket_of_a_missing_or_garbled_sweep_fails():
+    with pytest.raises(AssertionError, match="first offset"):
+        bracket([0, 32, 64], 0, 4)
+    with pytest.raises(AssertionError, match="not a swept offset"):
+        bracket([0, 32, 64], 48, 4)
+    with pytest.raises(AssertionError, match="do not divide"):
+        bracket([0, 30, 64], 64, 4)
+    with pytest.raises(AssertionError, match="swept once"):
+        bracket([0, 32, 32, 64], 64, 4)
+
+
+def sweep(folder, offsets, vdd):
+    """Least passing offset of one transient"""
+    folder.mkdir()
+    text, bits = sweep_deck(offsets, vdd)
+    figures, log = run(folder, [extracted()], text)
+    keys = [f"{kind}_{index}" for index in range(len(bits)) for kind in ("delay_ps", "end_v")]
+    missing = [key for key in keys if key not in figures]
+    assert not missing, f"the sweep printed no {', '.join(missing[:4])}:\n{log[-2000:]}"
+    reference = figures[f"delay_ps_{len(bits) - 1}"]
+    assert reference < END_NS * 1000 / 2, f"a clock-to-Q of {reference:.1f} ps leaves Q too little time to settle"
+    delays = [figures[f"delay_ps_{index}"] for index in range(len(offsets))]
+    ends = [figures[f"end_v_{index}"] for index in range(len(offsets))]
+    least = least_setup(offsets, delays, ends, reference, vdd)
+    print(f"    {len(offsets)} offsets from {min(offsets)} to {max(offsets)} ps: least {least} ps, "
+          f"reference {reference:.1f} ps", flush=True)
+    return least
+
+
 def test_setup_against_a_sweep(tmp_path, libraries):
     library, _ = libraries
     timing = next(t for t in library.get_group("cell", CELL).get_group("pin", "D0").get_groups("timing")
@@ -172,16 +229,13 @@ def test_setup_against_a_sweep(tmp_path, libraries):
     rise = 1000 * timing.get_group("rise_constraint").get_array("values")[0][0]
     fall = 1000 * timing.get_group("fall_constraint").get_array("values")[0][0]
     vdd = typical()["vdd"]
-    text, bits = sweep_deck(OFFSETS_PS, vdd)
-    figures, log = run(tmp_path, [extracted()], text)
-    keys = [f"{kind}_{index}" for index in range(len(bits)) for kind in ("delay_ps", "end_v")]
-    missing = [key for key in keys if key not in figures]
-    assert not missing, f"the sweep printed no {', '.join(missing[:4])}:\n{log[-2000:]}"
-    reference = figures[f"delay_ps_{len(bits) - 1}"]
-    delays = [figures[f"delay_ps_{index}"] for index in range(len(OFFSETS_PS))]
-    ends = [figures[f"end_v_{index}"] for index in range(len(OFFSETS_PS))]
-    swept = least_setup(OFFSETS_PS, delays, ends, reference, vdd)
-    print(f"setup of D0 rising: Liberty {rise:.1f} ps, sweep {swept} ps in 4 ps steps; D0 falling {fall:.1f} ps")
+
+    # bracket the setup in coarse steps, then sweep the bracket in fine ones
+    coarse = sweep(tmp_path / "coarse", COARSE_OFFSETS_PS, vdd)
+    fine = bracket(COARSE_OFFSETS_PS, coarse, FINE_PS)
+    swept = sweep(tmp_path / "fine", fine, vdd)
+    print(f"setup of D0 rising: Liberty {rise:.1f} ps, sweep {swept} ps in {FINE_PS} ps steps from {fine[0]} to "
+          f"{fine[-1]} ps after {COARSE_PS} ps steps from 0 to 248 ps; D0 falling {fall:.1f} ps")
     assert not close(swept, 2 * rise, 0, SETUP_PS), "the sweep cannot tell a setup twice as long"
     assert close(swept, rise, 0, SETUP_PS)
 

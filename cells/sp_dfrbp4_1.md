@@ -178,10 +178,11 @@ tests/test_dfrbp4_crosscheck.py compares two figures of the Liberty with ngspice
   the buffer's slew and 10 fF, within 5% or 10 ps. The Liberty gives 317.6 and 330.3 ps, the bench 325.5 and
   337.5 ps. With the edges swapped the Liberty would be 20 ps off the bench's falling edge, which the bound
   catches.
-- Setup: one transient with one bit for every offset from 0 to 248 ps in 4 ps steps, each D rising that long
-  before CLK with 18.6 ps edges, and the least offset from which every larger one stores 1 within the
-  Liberty's criterion. The sweep gives 148 ps against the Liberty's 142.4 ps, within 8 ps; twice the Liberty
-  value, or the falling-edge setup of 90.5 ps, would be caught.
+- Setup: the least offset from which every larger one stores 1 within the Liberty's criterion, where each D
+  rises that long before CLK with 18.6 ps edges and every offset has a bit of its own. One transient sweeps
+  0 to 248 ps in 32 ps steps. A second one sweeps in 4 ps steps from the coarse offset just below the least
+  one up to the least one. The sweep gives 148 ps (bracket 128 to 160 ps) against the Liberty's 142.9 ps, within 8 ps. Twice
+  the Liberty value, or the falling-edge setup of 91.1 ps, would be caught.
 
 ## Against four sg13g2_dfrbp_1
 
