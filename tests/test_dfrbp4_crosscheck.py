@@ -23,7 +23,7 @@ DELAY_SHARE, DELAY_PS = 0.05, 10.0
 # setup: D of each bit rises OFFSET before CLK, both edges at the sharpest constraint slew (18.6 ps from 20 to
 # 80%), 1 fF on every output, the Liberty's criterion of a clock-to-Q pushed out by at most 10%
 COARSE_PS, FINE_PS = 32, 4
-COARSE_OFFSETS_PS = list(range(0, 248, COARSE_PS)) + [248]
+COARSE_OFFSETS_PS = list(range(0, 321, COARSE_PS))
 REFERENCE_PS = 1000
 EDGE_NS = 0.0186 / 0.6
 SETUP_PS = 8.0
@@ -230,12 +230,15 @@ def test_setup_against_a_sweep(tmp_path, libraries):
     fall = 1000 * timing.get_group("fall_constraint").get_array("values")[0][0]
     vdd = typical()["vdd"]
 
+    # reach past twice the Liberty's setup, so that a setup that long would be found
+    assert COARSE_OFFSETS_PS[-1] > 2 * rise + SETUP_PS, "the sweep ends before twice the Liberty's setup"
+
     # bracket the setup in coarse steps, then sweep the bracket in fine ones
     coarse = sweep(tmp_path / "coarse", COARSE_OFFSETS_PS, vdd)
     fine = bracket(COARSE_OFFSETS_PS, coarse, FINE_PS)
     swept = sweep(tmp_path / "fine", fine, vdd)
     print(f"setup of D0 rising: Liberty {rise:.1f} ps, sweep {swept} ps in {FINE_PS} ps steps from {fine[0]} to "
-          f"{fine[-1]} ps after {COARSE_PS} ps steps from 0 to 248 ps; D0 falling {fall:.1f} ps")
+          f"{fine[-1]} ps after {COARSE_PS} ps steps from 0 to {COARSE_OFFSETS_PS[-1]} ps; D0 falling {fall:.1f} ps")
     assert not close(swept, 2 * rise, 0, SETUP_PS), "the sweep cannot tell a setup twice as long"
     assert close(swept, rise, 0, SETUP_PS)
 

@@ -180,7 +180,7 @@ tests/test_dfrbp4_crosscheck.py compares two figures of the Liberty with ngspice
   catches.
 - Setup: the least offset from which every larger one stores 1 within the Liberty's criterion, where each D
   rises that long before CLK with 18.6 ps edges and every offset has a bit of its own. One transient sweeps
-  0 to 248 ps in 32 ps steps. A second one sweeps in 4 ps steps from the coarse offset just below the least
+  0 to 320 ps in 32 ps steps, past twice the Liberty value. A second one sweeps in 4 ps steps from the coarse offset just below the least
   one up to the least one. The sweep gives 148 ps (bracket 128 to 160 ps) against the Liberty's 142.9 ps, within 8 ps. Twice
   the Liberty value, or the falling-edge setup of 91.1 ps, would be caught.
 
