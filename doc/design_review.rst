@@ -9,7 +9,7 @@ Their figures are therefore not figures of the project's cells.
 The architecture was then fixed as each row of the table below says.
 
 Every finding must be covered by a test or run in the project.
-Today sp_tgmux2_1, sp_xnx2_1, sp_dca_1 and sp_dfrbp4_1 are drawn, and ``signoff run signoff/central.toml`` runs the drawn checks (drc, abutment, lvs, pex, lef and original), the model checks (logic, liberty, arcs and rebuilt), the benches and the planted faults on them.
+Today sp_tgmux2_1, sp_xnx2_1, sp_dca_1 and sp_dfrbp4_1 are drawn. ``signoff run signoff/central.toml`` runs the drawn checks (drc, abutment, lvs, pex, lef and original), the model checks (logic, liberty, arcs and rebuilt), the benches and the planted faults on the first three, and ``signoff run signoff/central-dfrbp4.toml`` runs them on sp_dfrbp4_1.
 Most covering tests depend on a later part of the work, and the last column names that part.
 When you change the architecture, the change goes through the same review, and its findings are added in a table of their own below.
 Faults found while the library is built and signed off go in the last table.
@@ -244,7 +244,9 @@ budgets were recomputed from the measured runs.
      - Every cell is judged once (the architecture, section CI).
        The configuration of the further cells holds the six further cells and csla16, each configuration has its own Liberty files, and each fault sits in the configuration of its cell.
        If ``signoff`` cannot check a routed block whose cells are judged in another configuration, a pending row whose reason starts with tool: says so, and the share is set again from measured runs.
-     - The sign-off time table by check and fault (not built yet).
+     - signoff/central.toml holds sp_tgmux2_1, sp_xnx2_1 and sp_dca_1 with the six faults of sp_dca_1, and signoff/central-dfrbp4.toml holds sp_dfrbp4_1 with its two faults, so no fault of sp_dca_1 simulates sp_dfrbp4_1.
+       ``make check`` prints each check's and fault's time after each run (``sprig signoff-times``), and the CI guide gives the tables of a measured run.
+       What ``signoff`` cannot judge across the two configurations (the locked rows of the other configuration's cells, abutment between them, and a routed block that uses all four cells) is a tool: row of ``signoff/pending``, and ``make abut`` stands in for the abutment.
    * - R19 The gate reads a verdict before the run that writes it
      - ``make check`` runs the project's tests before the central sign-off run, so a gate written as a test finds no verdict on a clean clone, or that of an earlier run.
        A central run that ends SIGNOFF OPEN exits with status 0, so a gate that follows the exit status would let the run of the further cells start.

@@ -1,5 +1,6 @@
 """SPRIG cells for IHP SG13G2"""
 
+import json
 import tomllib
 from pathlib import Path
 
@@ -17,3 +18,14 @@ def read_toml(path, error, what):
         raise error(f"{path}: {what} not found") from None
     except tomllib.TOMLDecodeError as reason:
         raise error(f"{path}: not valid TOML ({reason})") from None
+
+
+def read_json(path, error, missing):
+    """A JSON file; a missing file raises error with the words missing, a garbled one with the parser's reason"""
+    path = Path(path)
+    try:
+        return json.loads(path.read_text())
+    except OSError:
+        raise error(f"{path}: {missing}") from None
+    except ValueError as reason:
+        raise error(f"{path}: not valid JSON ({reason})") from None

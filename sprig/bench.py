@@ -1,8 +1,9 @@
 """Characterisation cost table"""
 
-import json
 import math
 from pathlib import Path
+
+from sprig import read_json
 
 # core-minutes of each cell at the two CI corners together
 SHARES = {
@@ -42,12 +43,7 @@ def read_cost(out, cell, corner):
     path = cost_path(out, cell, corner)
 
     # load the record
-    try:
-        cost = json.loads(path.read_text())
-    except OSError:
-        raise BenchError(f"{path}: no cost of {cell} at {corner}; characterise it with sprig bench-char") from None
-    except ValueError as error:
-        raise BenchError(f"{path}: not valid JSON ({error})") from None
+    cost = read_json(path, BenchError, f"no cost of {cell} at {corner}; characterise it with sprig bench-char")
 
     # check every field
     if not isinstance(cost, dict):

@@ -1,8 +1,9 @@
 """Sign-off times by check and fault"""
 
-import json
 import math
 from pathlib import Path
+
+from sprig import read_json
 
 
 class TimesError(Exception):
@@ -11,12 +12,7 @@ class TimesError(Exception):
 
 def read_report(folder):
     path = Path(folder) / "report.json"
-    try:
-        report = json.loads(path.read_text())
-    except OSError:
-        raise TimesError(f"{path}: no report; run signoff first") from None
-    except ValueError as error:
-        raise TimesError(f"{path}: not valid JSON ({error})") from None
+    report = read_json(path, TimesError, "no report; run signoff first")
     if not isinstance(report, dict) or not isinstance(report.get("checks"), dict) or not report.get("verdict"):
         raise TimesError(f"{path}: no verdict or checks")
     return report

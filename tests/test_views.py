@@ -72,12 +72,16 @@ def test_views_without_a_result_fail(tmp_path):
         library.write_liberty([CELL], numbers["corner"][0], numbers, tmp_path)
 
 
-def test_result_of_another_corner_fails(tmp_path):
-    numbers = template.load()
-    slow = numbers["corner"][1]
-    path = library.result_path(tmp_path, CELL, slow)
+def store(folder, corner):
+    """The test result filed as the characterisation of corner"""
+    path = library.result_path(folder, CELL, corner)
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps(RESULT))
+
+
+def test_result_of_another_corner_fails(tmp_path):
+    slow = template.load()["corner"][1]
+    store(tmp_path, slow)
     with pytest.raises(library.ViewError, match="another cell or corner"):
         library.read_result(tmp_path, CELL, slow)
 
@@ -85,9 +89,7 @@ def test_result_of_another_corner_fails(tmp_path):
 def test_part_holds_only_its_cells(tmp_path):
     numbers = template.load()
     typical = numbers["corner"][0]
-    path = library.result_path(tmp_path, CELL, typical)
-    path.parent.mkdir(parents=True)
-    path.write_text(json.dumps(RESULT))
+    store(tmp_path, typical)
     merged = library.write_liberty([CELL], typical, numbers, tmp_path).read_text()
     part = library.write_liberty([CELL], typical, numbers, tmp_path, "central")
     assert part == tmp_path / "lib" / "central" / "sprig_typ_1p20V_25C.lib"

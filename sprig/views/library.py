@@ -1,10 +1,9 @@
 """Library views: merged Liberty, LEF and Verilog"""
 
-import json
 import re
 from pathlib import Path
 
-from sprig import ROOT, pcells
+from sprig import ROOT, pcells, read_json
 from sprig.char import liberty
 from sprig.pcells.dfrbp4 import Dfrbp4
 from sprig.views import verilog
@@ -29,12 +28,7 @@ def result_path(out, cell, corner):
 
 def read_result(out, cell, corner):
     path = result_path(out, cell, corner)
-    try:
-        result = json.loads(path.read_text())
-    except OSError:
-        raise ViewError(f"{path}: {cell} is not characterised at {corner['name']}; run sprig char first") from None
-    except ValueError as error:
-        raise ViewError(f"{path}: not valid JSON ({error})") from None
+    result = read_json(path, ViewError, f"{cell} is not characterised at {corner['name']}; run sprig char first")
     if result.get("cell") != cell or result.get("corner", {}).get("name") != corner["name"]:
         raise ViewError(f"{path}: holds another cell or corner")
     return result
