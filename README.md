@@ -37,9 +37,10 @@ The first of them creates the Python environment `build/venv` from `pyproject.to
 | Step | Command | Output in build/ |
 |---|---|---|
 | Layout and cell views | `sprig cell NAME --out build` | gds/, cdl/, lef/ and verilog/ for each cell |
-| Extraction | `signoff extract signoff/central.toml NAME` | extracted/NAME.spice |
+| Extraction | `signoff extract signoff/central.toml NAME` (sp_dfrbp4_1: `signoff/central-dfrbp4.toml`) | extracted/NAME.spice |
 | Characterisation | `sprig char --corner typ,slow NAME` | lib/CORNER/NAME.lib, with the runs in char/NAME/CORNER/ |
 | Library views | `sprig views NAME ...` | lib/sprig_CORNER.lib, lef/sprig.lef, verilog/sprig.v |
+| Liberty of a sign-off configuration | `sprig views NAME ... --part CONFIG` | lib/CONFIG/sprig_CORNER.lib |
 | Kit comparison | `sprig compare NAME KITCELL` | compare/NAME_KITCELL_CORNER/table.md |
 
 `make corners` characterises the cells at the kit's four other corners (fast_1p32V_m40C, typ_1p50V_25C,
@@ -149,7 +150,9 @@ names the file.
 ## Sign-off
 
 The library is signed off by `signoff`, a tool the project needs and does not contain. `make check` runs
-`signoff run signoff/central.toml` on what it has just built. Only a run whose last line is SIGNOFF PASS is
+`signoff run signoff/central.toml` (sp_tgmux2_1, sp_xnx2_1 and sp_dca_1) and then
+`signoff run signoff/central-dfrbp4.toml` (sp_dfrbp4_1) on what it has just built. The CI guide in `doc/`
+says why the cells are split and what each configuration costs. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item has a row in `signoff/pending` with its reason, and
 SIGNOFF FAIL fails the build.
 
@@ -157,7 +160,8 @@ The specification's limits are the locked files `signoff/central.limits.toml` an
 They are copies made with `rsync -rl --exclude pending` from the project's lock and are never edited here.
 
 Where `signoff` cannot judge a figure as the library needs, the pending row starts with `tool:` and a check of
-the project's own stands in. One such row is open, `brief:tool:arcs_shared_outputs`. Because X and XN of
+the project's own stands in. The rows for the split into two configurations are described in the CI guide.
+Another is `brief:tool:arcs_shared_outputs`. Because X and XN of
 sp_xnx2_1 load each other, the arcs check accepts a slew of that cell anywhere between the other output at 1 fF
 and at the table's load, and it passed the fall slew from B to X with A low at 2.5074 ns and 0.108 pF scaled by
 0.7. `tests/test_entrycheck.py` covers the row. It re-simulates that entry by the characteriser's own
@@ -216,21 +220,11 @@ share from the start.
 characterisation against its share (see the characterisation cost guide in `doc/`). Every share that is not
 met is a row of `signoff/pending` with its measured figure.
 
-Two runs of `.ci/run` on clean clones of commit a2882d8 on 2026-12-20, one held to 6 cores (taskset -c 2-7)
-and one to 2 cores (taskset -c 0,1) at the same time, gave these step times:
-
-| Step | 6 cores: wall (s) | 6 cores: core-minutes | 2 cores: wall (s) | 2 cores: core-minutes |
-|---|---|---|---|---|
-| Characterisation of the four cells, two corners each | 1441 | 60.8 | 1792 | 59.5 |
-| The project's tests | 603 | 10.0 | 582 | 9.7 |
-
-The run on 6 cores ended green in 6033 s and 246.55 core-minutes, its sign-off with faults taking about 66 minutes,
-and the run on 2 cores had not ended after its sign-off had run 55 minutes, so
-CI is far over its budget of 100 core-minutes and 60 minutes on 2 cores (row brief:budget:ci). Before the
-characteriser was reworked, the run of 2026-12-20 at commit 1d2481b on 8 cores took 2303 s and 125.8
-core-minutes, 80.3 of them in `signoff run signoff/central.toml`. sp_dfrbp4_1 is characterised from its own
-brackets now instead of the committed Liberty, which costs it 45 to 56 core-minutes at two corners against
-26 seeded before.
+The CI guide in `doc/` gives the measured time of every step, sign-off check and planted fault. On 2 cores,
+in the run of 2026-12-20 at commit f3edcf7, characterisation took 61.0 core-minutes (48.1 of them for
+sp_dfrbp4_1), the tests 3.2 and `signoff/central.toml` 8.5, and the checks and faults of
+`signoff/central-dfrbp4.toml` take about 88 more, so CI is over its budget of 100 core-minutes and 60 minutes
+(rows brief:budget:ci and brief:budget:signoff).
 
 ## Repository
 
@@ -241,6 +235,6 @@ brackets now instead of the committed Liberty, which costs it 45 to 56 core-minu
 | cells/ | schematics (NAME.spice) and datasheets (NAME.md) |
 | benches/ | ngspice decks that `signoff` runs at both corners on the extracted netlists |
 | lib/, lef/, verilog/ | committed library views, written by `sprig views` and copied by `make commit-views` |
-| signoff/ | configuration, locked limits, pending list |
+| signoff/ | configurations, locked limits, pending list |
 | tests/ | pytest tests, tests/cases (own inputs), tests/fixtures (taken from elsewhere) |
-| doc/ | design review table, characterisation cost guide |
+| doc/ | design review table, characterisation cost guide, CI guide with the measured times |

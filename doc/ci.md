@@ -1,0 +1,153 @@
+# Continuous integration
+
+`.ci/run` installs the Debian packages it needs, checks that the tools are on the PATH and runs `make check`.
+That builds the cells from source, extracts and characterises them, writes the library views, checks the
+abutment of cells that are signed off apart, runs the project's tests, and then runs each sign-off
+configuration in turn. After each run it prints the time of every check and planted fault, and it ends by
+printing `signoff/pending`. A run that ends in SIGNOFF FAIL stops CI. SIGNOFF OPEN passes, because every open
+item is a row of the pending list.
+
+## Sign-off configurations
+
+A planted fault re-runs its whole check over every cell of its configuration, even when `fails` names one
+item, and the model checks of sp_dfrbp4_1 cost far more than those of the other three cells together. The
+central cells are therefore judged in two configurations, and each cell is judged once in a CI run.
+
+| Configuration | Cells | Benches | Planted faults |
+|---|---|---|---|
+| signoff/central.toml | sp_tgmux2_1, sp_xnx2_1, sp_dca_1 | swing_sp_tgmux2_1, swing_sp_xnx2_1, chain_sp_dca_1, xskew_sp_xnx2_1 | the six of sp_dca_1 |
+| signoff/central-dfrbp4.toml | sp_dfrbp4_1 | clkq_sp_dfrbp4_1 | the two of sp_dfrbp4_1 |
+
+Both include the locked `signoff/central.limits.toml`. Each reads a Liberty file of its own cells only,
+which `make views` writes to `build/lib/NAME/` from the same results as the merged library, because the
+liberty check fails a library that holds a cell the configuration does not list. The rebuilt check of
+`signoff/central.toml` compares the committed merged views with the ones just built.
+
+What `signoff` cannot do across the two configurations is a row of `signoff/pending` whose reason starts
+with `tool:`:
+
+- It judges every row of the locked specification in each configuration that includes it. The width rows
+  and the bench rows of the cells in the other configuration fail with "has no layout yet" or "there is no
+  [[bench]] named ...". Each such row is listed under the configuration where it cannot be measured, and it
+  is judged in the other one.
+- It checks abutment among the cells of one configuration only, and `library.abuts` is set by the locked
+  limits. `make abut` places sp_dfrbp4_1 beside each of the other three cells in every order and flip and runs
+  the kit's three deck runs on the array (row `brief:tool:abutment_across_configurations`).
+
+### A routed block
+
+The routed check was probed with small blocks on 2026-12-20: a one-row DEF with supply nets only and a GDS of
+the same placement, each judged with `signoff run FILE --only routed` by a configuration that includes
+`central.limits.toml`.
+
+| Configuration lists | Block places | Result |
+|---|---|---|
+| sp_tgmux2_1, sp_xnx2_1, sp_dca_1 | the same three | pass: every cell as now drawn, LVS of 40 devices, DRC clean |
+| the same three | those three and sp_dfrbp4_1 | error: "lvs: sp_dfrbp4_1 is not in library.cells and has no [[cell]] entry" |
+| all four | all four | pass, LVS of 156 devices |
+| all four | three, without sp_dfrbp4_1 | fail: "uses/sp_dfrbp4_1: ... has no instance of it" |
+| the three | the three and one signal net without wiring | fail: LVS finds the net open |
+| the three, no [routed] table | none | error: "the configuration has no routed.odb" |
+
+A configuration that holds a routed block must therefore list every cell that the block places, and the
+block must place every cell that the configuration lists. csla16_central uses all four central cells, so
+neither configuration can judge it alone, and each configuration needs a routed block of its own cells.
+Both configurations have a pending row `routed` until a block exists, and the row
+`brief:tool:routed_across_configurations` records the limit.
+
+## Times
+
+`make check` prints each step's wall and CPU time (`scripts/step`), and after each sign-off run the wall time
+of each of its checks and planted faults, read from its `report.json` and from the logs in its `faults/`
+folder (`sprig signoff-times build/signoff/NAME`). The checks of one run overlap, so their wall times do not
+add up to the run's.
+
+### The CI run on 2 cores
+
+`.ci/run` ran on a clean clone of commit f3edcf7 on 2026-12-20, held to 2 cores (`taskset -c 2,3`) with an
+empty HOME, while other runs used the other cores. Its sign-off of signoff/central-dfrbp4.toml was stopped by
+mistake during the planted faults, after 4895 s of the run, so the faults of that configuration come from the
+runs by check below.
+
+| Step | Wall (s) | Core-minutes |
+|---|---|---|
+| Debian packages and the Python environment | 36 | not timed |
+| Cells, extraction and library views | 18 | 0.3 |
+| Characterisation of the four cells at two corners | 1866 | 61.0 |
+| Abutment across configurations (`make abut`) | 93 | 1.5 |
+| The project's tests (350 passed, 1 listed miss) | 193 | 3.2 |
+| signoff/central.toml | 270 | 8.5 |
+| signoff/central-dfrbp4.toml, checks without the faults | about 1500 | not timed |
+
+Characterisation took 0.69 and 0.75 core-minutes for sp_tgmux2_1 (typical and slow), 1.62 and 1.59 for
+sp_xnx2_1, 4.14 and 4.08 for sp_dca_1, and 24.47 and 23.63 for sp_dfrbp4_1.
+
+Wall time of each check in the same run:
+
+| Check | central (s) | central-dfrbp4 (s) |
+|---|---|---|
+| arcs | 180 | 1503 |
+| spec | 174 | 426 |
+| logic | 74 | 1256 |
+| abutment | 60 | 797 |
+| drc | 50 | 498 |
+| pex, lvs, liberty, rebuilt, lef, original, lock | 17 | 14 |
+| faults | 87 | stopped |
+
+Each planted fault of signoff/central.toml took 25 to 29 s (11 s for `dca_xn_cut`), and the six together
+87 s.
+
+### Core-minutes by check
+
+Each check was run alone, `signoff run CONFIG --only CHECK -j 2` on 2 cores (`taskset`), on commit 8791276,
+whose configurations and build are those of f3edcf7, and timed with `/usr/bin/time`. A run of
+`--only faults` first runs each faulted check once without the fault. Every planted fault is a run of its own
+check with one job in a patched copy of the project, so its wall time is its CPU time.
+
+| Check | central (core-minutes) | central-dfrbp4 (core-minutes) |
+|---|---|---|
+| arcs | 1.42 | 25.09 |
+| logic | 0.30 | 15.41 |
+| spec | 2.50 | 0.82 |
+| abutment | 0.71 | 1.09 |
+| drc | 0.51 | 0.57 |
+| lock, lvs, pex, lef, original, liberty, rebuilt, routed, goals | 0.11 | 0.09 |
+| faults, without the runs of the clean checks | 2.27 | 45.1 |
+| Sum | 7.8 | 88.2 |
+
+| Fault | Check | Wall (s) | Core-minutes |
+|---|---|---|---|
+| dfrbp4_clkq_halved | arcs of sp_dfrbp4_1, one job | 1892 | 31.5 |
+| dfrbp4_d0_d2_swap | logic of sp_dfrbp4_1, one job | 814 | 13.6 |
+| each of the five logic faults of sp_dca_1 | logic of the three cells, one job | 25 to 29 | about 0.45 each |
+| dca_xn_cut | lvs of the three cells | 11 | under 0.2 |
+
+The central configuration holds its share, and sp_dfrbp4_1 alone costs about 88 core-minutes, against the
+share of 36 for every sign-off run of CI together. Its arcs and logic take 40 core-minutes, and its two faults
+run them again, one job each, for 45 more. The halved clock-to-Q alone keeps one core busy for about 31 minutes
+at the end of the run, which no number of cores shortens. Before the split, the single configuration took
+10411 s of user time, 173 core-minutes, on 6 cores (commit a2882d8), because each of the six logic faults of
+sp_dca_1 simulated the logic of sp_dfrbp4_1 too. The rows `brief:budget:signoff` and `brief:budget:ci` of
+`signoff/pending` hold the misses.
+
+The same work varies by up to a third in CPU time between runs on this machine, depending on what runs beside
+it. The logic of sp_dfrbp4_1 took 11.7 core-minutes in an earlier run alone and 15.4 in the run above.
+
+## The project's tests
+
+The tests take 193 s on one core in CI. The slowest are cross-checks that simulate sp_dfrbp4_1 against runs
+of another form.
+
+| Test | Time (s) |
+|---|---|
+| tests/test_dfrbp4_crosscheck.py, setup against a sweep | 48 |
+| tests/test_char_repeat.py, a second characterisation of sp_tgmux2_1 against the build's | 40 |
+| tests/test_dfrbp4_crosscheck.py, clock-to-Q against the bench | 19 |
+| tests/test_dfrbp4_crosscheck.py, clear of every bit against one run | 10 |
+| tests/test_abutment.py, planted overlap (back-end deck only) | 10 |
+| tests/test_xskew_crosscheck.py, the bench's setup | 10 |
+
+These times come from `pytest --durations` on 2026-12-20 at commit f3edcf7 (the repeat test from a run of its
+own at commit 0b42885). The setup sweep took 401 s before it was split into a coarse sweep of 32 ps steps and a
+fine one of 4 ps inside the bracket, on a shorter transient, and the repeat test took 72 s before it compared
+one run with the build's Liberty instead of characterising twice.
