@@ -311,3 +311,15 @@ Found in use
      - medium
      - The lines run the whole width of the cell, so every bit has them above it alike.
      - The bench clkq_sp_dfrbp4_1 and its spread rows in every ``signoff run``.
+   * - W8 Checks that stop at a configuration's edge
+     - With sp_dfrbp4_1 judged in a configuration of its own, ``signoff`` judged the locked width and bench rows of the other configuration's cells and failed them ("sp_xnx2_1 has no layout yet"), never placed sp_dfrbp4_1 beside the other three cells in its abutment array, and refused a probe block that placed a cell the configuration did not list ("lvs: sp_dfrbp4_1 is not in library.cells").
+     - medium
+     - Each such row is a pending row whose reason starts with tool: and names the configuration that judges it.
+       ``make abut`` places sp_dfrbp4_1 beside each of the other three cells in every order and flip, with rows above and below, and runs the kit's three deck runs.
+       A routed block that uses cells of both configurations has no stand-in yet (row brief:tool:routed_across_configurations).
+     - ``make abut`` and tests/test_abutment.py (a planted Metal1 bar across a cell edge fails M1.b at every junction), and the CI guide's table of the routed probe.
+   * - W9 A setup sweep that could not tell a setup twice as long
+     - The setup cross-check of sp_dfrbp4_1 swept D0 from 0 to 248 ps, while twice the Liberty setup is 285.8 ps, so a setup that long would have stopped the test as "even 248 ps fails" rather than at its "twice as long" assertion.
+     - low
+     - The coarse sweep reaches 320 ps, and the test asserts that its end lies past twice the Liberty setup and 8 ps.
+     - tests/test_dfrbp4_crosscheck.py, setup against a sweep.

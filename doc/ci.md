@@ -51,7 +51,8 @@ the same placement, each judged with `signoff run FILE --only routed` by a confi
 
 A configuration that holds a routed block must therefore list every cell that the block places, and the
 block must place every cell that the configuration lists. csla16_central uses all four central cells, so
-neither configuration can judge it alone, and each configuration needs a routed block of its own cells.
+neither configuration can judge it alone. By the fourth case, each configuration needs a routed block of its own
+cells; a block of sp_dfrbp4_1 alone was not tried.
 Both configurations have a pending row `routed` until a block exists, and the row
 `brief:tool:routed_across_configurations` records the limit.
 
