@@ -78,8 +78,8 @@ brought the spread to 4.9 ps at the slow corner (finding W7 of the design review
 The drawn checks, the spread and the planted faults come from `signoff run signoff/central.toml` on 2026-12-20
 with signoff 1.6c, on the build of this layout and the seeded Liberty of that day. The model checks and the
 rebuilt views come from the run of `.ci/run` on a clean clone of commit a2882d8 held to 6 cores (the CI run),
-which characterises every cell again before it signs off. The faults of that run had not ended when this was
-written.
+which characterises every cell again before it signs off. Both runs judged the four central cells in one
+configuration. sp_dfrbp4_1 is now judged in `signoff/central-dfrbp4.toml`, whose check times the CI guide gives.
 
 | Figure | Value | Run |
 |---|---|---|
