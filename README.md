@@ -221,10 +221,10 @@ characterisation against its share (see the characterisation cost guide in `doc/
 met is a row of `signoff/pending` with its measured figure.
 
 The CI guide in `doc/` gives the measured time of every step, sign-off check and planted fault. On 2 cores,
-in the run of 2026-12-20 at commit f3edcf7, characterisation took 61.0 core-minutes (48.1 of them for
-sp_dfrbp4_1), the tests 3.2 and `signoff/central.toml` 8.5, and the checks and faults of
-`signoff/central-dfrbp4.toml` take about 88 more, so CI is over its budget of 100 core-minutes and 60 minutes
-(rows brief:budget:ci and brief:budget:signoff).
+in the run of 2026-12-20 at commit 5cf7484, `.ci/run` passed in 6352 s and 179.85 core-minutes:
+characterisation took 64.2 core-minutes (50.4 of them for sp_dfrbp4_1), the tests 3.5, `signoff/central.toml`
+8.6 and `signoff/central-dfrbp4.toml` 100.8. CI is therefore over its budget of 100 core-minutes and
+60 minutes (rows brief:budget:ci and brief:budget:signoff).
 
 ## Repository
 

@@ -65,43 +65,54 @@ add up to the run's.
 
 ### The CI run on 2 cores
 
-`.ci/run` ran on a clean clone of commit f3edcf7 on 2026-12-20, held to 2 cores (`taskset -c 2,3`) with an
-empty HOME, while other runs used the other cores. Its sign-off of signoff/central-dfrbp4.toml was stopped by
-mistake during the planted faults, after 4895 s of the run, so the faults of that configuration come from the
-runs by check below.
+`.ci/run` ran on a clean clone of commit 5cf7484 on 2026-12-20, held to 2 cores (`taskset -c 0,1`) with an
+empty HOME, while a second clean clone ran on the other 6 cores. It passed in 6352 s and 179.85 core-minutes,
+and both sign-off runs ended SIGNOFF OPEN with every planted fault caught (six of six and two of two).
 
 | Step | Wall (s) | Core-minutes |
 |---|---|---|
-| Debian packages and the Python environment | 36 | not timed |
+| Debian packages and the Python environment | 52 | not timed |
 | Cells, extraction and library views | 18 | 0.3 |
-| Characterisation of the four cells at two corners | 1866 | 61.0 |
-| Abutment across configurations (`make abut`) | 93 | 1.5 |
-| The project's tests (350 passed, 1 listed miss) | 193 | 3.2 |
-| signoff/central.toml | 270 | 8.5 |
-| signoff/central-dfrbp4.toml, checks without the faults | about 1500 | not timed |
+| Characterisation of the four cells at two corners | 1950 | 64.2 |
+| Abutment across configurations (`make abut`) | 98 | 1.6 |
+| The project's tests (350 passed, 1 listed miss) | 222 | 3.5 |
+| signoff/central.toml | 284 | 8.6 |
+| signoff/central-dfrbp4.toml | 3728 | 100.8 |
 
-Characterisation took 0.69 and 0.75 core-minutes for sp_tgmux2_1 (typical and slow), 1.62 and 1.59 for
-sp_xnx2_1, 4.14 and 4.08 for sp_dca_1, and 24.47 and 23.63 for sp_dfrbp4_1.
+Characterisation took 0.82 and 0.77 core-minutes for sp_tgmux2_1 (typical and slow), 1.86 and 1.79 for
+sp_xnx2_1, 4.37 and 4.17 for sp_dca_1, and 25.41 and 24.98 for sp_dfrbp4_1.
 
-Wall time of each check in the same run:
+Wall time of each check and planted fault in the same run:
 
 | Check | central (s) | central-dfrbp4 (s) |
 |---|---|---|
-| arcs | 180 | 1503 |
-| spec | 174 | 426 |
-| logic | 74 | 1256 |
-| abutment | 60 | 797 |
-| drc | 50 | 498 |
-| pex, lvs, liberty, rebuilt, lef, original, lock | 17 | 14 |
-| faults | 87 | stopped |
+| arcs | 194 | 1670 |
+| spec | 165 | 1029 |
+| logic | 142 | 1534 |
+| abutment | 85 | 1050 |
+| drc | 44 | 1203 |
+| pex, lvs, liberty, rebuilt, lef, original, lock | 19 | 14 |
+| faults | 89 | 2056 |
 
-Each planted fault of signoff/central.toml took 25 to 29 s (11 s for `dca_xn_cut`), and the six together
-87 s.
+| Fault | Configuration | Wall (s) |
+|---|---|---|
+| dfrbp4_clkq_halved | central-dfrbp4 | 2053 |
+| dfrbp4_d0_d2_swap | central-dfrbp4 | 926 |
+| dca_co1_swap, dca_a_ci1_swap, dca_s1_swap, dca_s2_swap, dca_co2_swap | central | 26 to 29 each |
+| dca_xn_cut | central | 10 |
+
+On 2 cores the checks of central-dfrbp4 share the cores, so each one's wall time is about twice what it would
+be alone. The two faults then run at the same time with one job each, and the halved clock-to-Q keeps one core
+busy for 2053 s.
+
+The clone on 6 cores (`taskset -c 2-7`) passed in 3577 s and 179.87 core-minutes. There the faults of
+central-dfrbp4 ran with three jobs each, the halved clock-to-Q in 893 s, and the configuration took 1576 s and
+103.3 core-minutes.
 
 ### Core-minutes by check
 
 Each check was run alone, `signoff run CONFIG --only CHECK -j 2` on 2 cores (`taskset`), on commit 8791276,
-whose configurations and build are those of f3edcf7, and timed with `/usr/bin/time`. A run of
+whose configurations and build are those of 5cf7484, and timed with `/usr/bin/time`. A run of
 `--only faults` first runs each faulted check once without the fault. Every planted fault is a run of its own
 check with one job in a patched copy of the project, so its wall time is its CPU time.
 
@@ -120,23 +131,25 @@ check with one job in a patched copy of the project, so its wall time is its CPU
 |---|---|---|---|
 | dfrbp4_clkq_halved | arcs of sp_dfrbp4_1, one job | 1892 | 31.5 |
 | dfrbp4_d0_d2_swap | logic of sp_dfrbp4_1, one job | 814 | 13.6 |
-| each of the five logic faults of sp_dca_1 | logic of the three cells, one job | 25 to 29 | about 0.45 each |
-| dca_xn_cut | lvs of the three cells | 11 | under 0.2 |
+| each of the five logic faults of sp_dca_1 | logic of the three cells, one job | 21 to 29 | about 0.45 each |
+| dca_xn_cut | lvs of the three cells | 7 to 11 | under 0.2 |
 
-The central configuration holds its share, and sp_dfrbp4_1 alone costs about 88 core-minutes, against the
+The central configuration holds its share, and sp_dfrbp4_1 alone costs 88 to 101 core-minutes, against the
 share of 36 for every sign-off run of CI together. Its arcs and logic take 40 core-minutes, and its two faults
-run them again, one job each, for 45 more. The halved clock-to-Q alone keeps one core busy for about 31 minutes
-at the end of the run, which no number of cores shortens. Before the split, the single configuration took
+run them again, one job each, for 45 more. On 2 cores, where each fault gets one job, the halved clock-to-Q
+alone keeps one core busy for 31 to 34 minutes at the end of the run. Before the split, the single configuration took
 10411 s of user time, 173 core-minutes, on 6 cores (commit a2882d8), because each of the six logic faults of
-sp_dca_1 simulated the logic of sp_dfrbp4_1 too. The rows `brief:budget:signoff` and `brief:budget:ci` of
+sp_dca_1 simulated the logic of sp_dfrbp4_1 too. On 6 cores the two configurations now take 112 core-minutes
+(8.7 and 103.3, at commit 5cf7484). The rows `brief:budget:signoff` and `brief:budget:ci` of
 `signoff/pending` hold the misses.
 
 The same work varies by up to a third in CPU time between runs on this machine, depending on what runs beside
-it. The logic of sp_dfrbp4_1 took 11.7 core-minutes in an earlier run alone and 15.4 in the run above.
+it. The logic of sp_dfrbp4_1 took 11.7 core-minutes in a run of `--only logic` on the same build earlier that day,
+and 15.4 in the run above.
 
 ## The project's tests
 
-The tests take 193 s on one core in CI. The slowest are cross-checks that simulate sp_dfrbp4_1 against runs
+The tests take 193 to 222 s on one core in CI. The slowest are cross-checks that simulate sp_dfrbp4_1 against runs
 of another form.
 
 | Test | Time (s) |
