@@ -46,7 +46,9 @@ def fault_seconds(folder, name):
 def faults(report, folder):
     """Each planted fault with its verdict and wall seconds, slowest first"""
     check = report["checks"].get("faults")
-    if not isinstance(check, dict) or check.get("status") in ("n/a", None):
+    if not isinstance(check, dict) or not check.get("status"):
+        raise TimesError(f"{folder}: the report has no faults check")
+    if check["status"] == "n/a":
         return []
     items = check.get("items")
     if not isinstance(items, list) or not items:

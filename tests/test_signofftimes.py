@@ -8,6 +8,9 @@ import pytest
 from sprig import signofftimes
 
 
+NONE = {"status": "n/a", "seconds": 0.0}
+
+
 def write_run(folder, checks, faults=()):
     """A run folder with a report and one log pair a fault, at the given start and end times"""
     report = {"name": "central", "verdict": "SIGNOFF OPEN", "checks": dict(checks)}
@@ -29,8 +32,8 @@ def write_run(folder, checks, faults=()):
 @pytest.mark.parametrize("order", [1, -1])
 def test_slowest_check_first_in_both_orders(tmp_path, order):
     checks = [("logic", {"status": "pass", "seconds": 20.0}), ("arcs", {"status": "pass", "seconds": 35.5})]
-    report = signofftimes.read_report(write_run(tmp_path, checks[::order]))
-    assert [row[0] for row in signofftimes.checks(report)] == ["arcs", "logic"]
+    report = signofftimes.read_report(write_run(tmp_path, checks[::order] + [("faults", NONE)]))
+    assert [row[0] for row in signofftimes.checks(report)] == ["arcs", "logic", "faults"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -62,7 +65,7 @@ def test_report_without_verdict_fails(tmp_path):
 
 @pytest.mark.parametrize("seconds", [None, -1.0, float("nan"), "12", True])
 def test_check_without_a_time_fails(tmp_path, seconds):
-    folder = write_run(tmp_path, [("drc", {"status": "pass", "seconds": seconds})])
+    folder = write_run(tmp_path, [("drc", {"status": "pass", "seconds": seconds}), ("faults", NONE)])
     with pytest.raises(signofftimes.TimesError, match="drc has no time"):
         signofftimes.table(folder)
 
@@ -89,3 +92,9 @@ def test_faults_check_without_items_fails(tmp_path):
 def test_configuration_without_faults_has_no_fault_table(tmp_path):
     folder = write_run(tmp_path, [("faults", {"status": "n/a", "seconds": 0.0})])
     assert "| Fault |" not in signofftimes.table(folder)
+
+
+def test_report_without_a_faults_check_fails(tmp_path):
+    folder = write_run(tmp_path, [("lvs", {"status": "pass", "seconds": 2.0})])
+    with pytest.raises(signofftimes.TimesError, match="no faults check"):
+        signofftimes.table(folder)

@@ -101,3 +101,13 @@ def test_part_name_must_be_plain(tmp_path, name):
     numbers = template.load()
     with pytest.raises(library.ViewError, match="plain configuration name"):
         library.write_liberty([CELL], numbers["corner"][0], numbers, tmp_path, name)
+
+
+@pytest.mark.parametrize("text", ["[1, 2]", '{"cell": "sp_tgmux2_1", "corner": "typ"}'])
+def test_result_that_is_no_record_fails(tmp_path, text):
+    typical = template.load()["corner"][0]
+    path = library.result_path(tmp_path, CELL, typical)
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    with pytest.raises(library.ViewError, match="not a characterisation result"):
+        library.read_result(tmp_path, CELL, typical)

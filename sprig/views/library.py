@@ -29,7 +29,9 @@ def result_path(out, cell, corner):
 def read_result(out, cell, corner):
     path = result_path(out, cell, corner)
     result = read_json(path, ViewError, f"{cell} is not characterised at {corner['name']}; run sprig char first")
-    if result.get("cell") != cell or result.get("corner", {}).get("name") != corner["name"]:
+    if not isinstance(result, dict) or not isinstance(result.get("corner"), dict):
+        raise ViewError(f"{path}: not a characterisation result")
+    if result.get("cell") != cell or result["corner"].get("name") != corner["name"]:
         raise ViewError(f"{path}: holds another cell or corner")
     return result
 
