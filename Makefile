@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SPRIG := $(PYTHON) -m sprig.cli
 STEP := scripts/step
-CONFIGS := signoff/central.toml signoff/central-dfrbp4.toml
+CONFIGS := signoff/central.toml signoff/central-dca.toml
 CENTRAL := sp_tgmux2_1 sp_xnx2_1 sp_dca_1
 CENTRAL_FLOPS := sp_dfrbp4_1
 CELLS := $(CENTRAL) $(CENTRAL_FLOPS)
@@ -14,8 +14,9 @@ space := $(empty) $(empty)
 CORNERS := typ,slow
 OTHER_CORNERS := fast_1p32V_m40C,typ_1p50V_25C,slow_1p35V_125C,fast_1p65V_m40C
 BENCH_JOBS := 3
+BLOCK_CORES := $(shell nproc)
 
-.PHONY: all cells abut extract char bench-char views corners commit-views check test signoff pending clean
+.PHONY: all cells abut extract char bench-char views block vectors corners commit-views check test signoff pending clean
 
 all: views
 
@@ -31,14 +32,14 @@ $(VENV)/ready: pyproject.toml
 cells: $(VENV)/ready
 	@$(STEP) cells $(SPRIG) cell $(CELLS) --out build
 
-# the cells of the two configurations side by side through the kit's DRC decks, which signoff never places together
+# the combinational cells beside the flip-flops through the kit's DRC decks, outside CI, since central.toml now
+# checks every pair of central cells
 abut: cells
 	@$(STEP) abut $(SPRIG) abut --left $(subst $(space),$(comma),$(CENTRAL)) --right $(subst $(space),$(comma),$(CENTRAL_FLOPS)) --out build/abut
 
 # netlists with parasitics, as signoff simulates them
 extract: cells
-	@$(STEP) extract sh -c 'signoff extract signoff/central.toml $(CENTRAL) && \
-		signoff extract signoff/central-dfrbp4.toml $(CENTRAL_FLOPS)'
+	@$(STEP) extract signoff extract signoff/central.toml $(CELLS)
 
 # Liberty at the typical and slow corners
 char: extract
@@ -48,11 +49,14 @@ char: extract
 bench-char: extract
 	@$(STEP) bench-char $(SPRIG) bench-char $(CELLS) --out build/bench --jobs $(BENCH_JOBS)
 
-# merged Liberty, LEF and Verilog with delays from the typical Liberty, and each configuration's own Liberty
+# merged Liberty, LEF and Verilog with delays from the typical Liberty, and the Liberty of central-dca.toml
 views: char
 	@$(STEP) views $(SPRIG) views $(CELLS) --out build
-	@$(STEP) "views of central" $(SPRIG) views $(CENTRAL) --part central --out build
-	@$(STEP) "views of central-dfrbp4" $(SPRIG) views $(CENTRAL_FLOPS) --part central-dfrbp4 --out build
+	@$(STEP) "views of central-dca" $(SPRIG) views sp_dca_1 --part central-dca --out build
+
+# csla16_central placed and routed, with its OpenSTA reports
+block: views
+	@$(STEP) "block csla16_central" $(SPRIG) block csla16_central --out build --cores $(BLOCK_CORES)
 
 # Liberty at the kit's other corners, outside CI
 corners: extract
@@ -69,7 +73,7 @@ test: $(VENV)/ready
 	@$(STEP) tests $(PYTHON) -m pytest -v -p no:cacheprovider
 
 # each configuration in turn, then the time of each of its checks and faults
-signoff: views
+signoff: views block
 	@for config in $(CONFIGS); do \
 		$(STEP) "signoff $$config" signoff run $$config || exit 1; \
 		$(SPRIG) signoff-times build/signoff/$$(basename $$config .toml) || exit 1; \
@@ -79,7 +83,7 @@ pending:
 	@echo "[make] open items in signoff/pending:"
 	@grep -v -E '^\s*(#|$$)' signoff/pending || echo "[make] none"
 
-check: views abut test signoff pending
+check: views block test signoff pending
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ Their figures are therefore not figures of the project's cells.
 The architecture was then fixed as each row of the table below says.
 
 Every finding must be covered by a test or run in the project.
-Today sp_tgmux2_1, sp_xnx2_1, sp_dca_1 and sp_dfrbp4_1 are drawn. ``signoff run signoff/central.toml`` runs the drawn checks (drc, abutment, lvs, pex, lef and original), the model checks (logic, liberty, arcs and rebuilt), the benches and the planted faults on the first three, and ``signoff run signoff/central-dfrbp4.toml`` runs them on sp_dfrbp4_1.
+Today sp_tgmux2_1, sp_xnx2_1, sp_dca_1 and sp_dfrbp4_1 are drawn and placed in the routed block csla16_central. ``signoff run signoff/central.toml`` runs the drawn checks (drc, abutment, lvs, pex, lef, original and routed), the model checks (logic, liberty, arcs and rebuilt), the benches and the planted faults of sp_dfrbp4_1 on all four, and ``signoff run signoff/central-dca.toml`` runs the same checks on sp_dca_1 alone with its six planted faults.
 Most covering tests depend on a later part of the work, and the last column names that part.
 When you change the architecture, the change goes through the same review, and its findings are added in a table of their own below.
 Faults found while the library is built and signed off go in the last table.
@@ -66,14 +66,15 @@ Where ``signoff`` itself misjudges a figure, a check of the project's own covers
      - high
      - The sprig Liberty is passed as ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, with CORNERS = typ slow.
        A project MAKE_TRACKS sets 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (the architecture, section Block flow).
-     - A test that the flow log reads the sprig Liberty and that OpenSTA reports a path through sp_dca_1 (planned with the csla16_central block flow; not built yet).
+     - ``sprig block csla16_central`` fails unless the flow logs read the sprig Liberty at both corners and OpenSTA times a path through an sp_dca_1 carry at both corners; tests/test_block.py holds its cases and reads the block of the build.
    * - R6 Global placement deletes sp_cbuf_4
      - ORFS calls remove_buffers when GPL_TIMING_DRIVEN is 1 (the default), and a kit buffer in the same position was removed ("Removed 1 buffers").
        Without sp_cbuf_4 the block no longer uses every cell, and the carry is not restored between stages.
      - high
      - Every ``sp_`` instance gets set_dont_touch before global placement.
        With it, the same case reported "Removed 0 buffers".
-     - A test that the final database holds as many of each sprig cell as the RTL (planned with the csla16_central block flow; not built yet).
+     - ``sprig block csla16_central`` fails unless the final database holds as many of each sprig cell as the RTL, at least as many of each kit cell, and no unconnected supply pin; tests/test_block.py holds its cases.
+       The dont_touch covers the datapath alone (finding W10).
    * - R7 Central run needs all ten cells
      - csla16 uses six non-central cells, and ``signoff`` takes the subcircuits of a bench or routed block from the configuration's cells or the kit.
        signoff/central.toml therefore could not pass before all ten cells existed.
@@ -81,7 +82,7 @@ Where ``signoff`` itself misjudges a figure, a check of the project's own covers
      - The generator also writes csla16_central from the central cells and kit cells (the architecture, section Stage and block).
        Its first bit of each stage is sp_dca_1 with CI1 low and CI2 high, the stage carry is sp_tgmux2_1 with sg13g2_buf_4, and every register is sp_dfrbp4_1.
        signoff/central.toml routes that block, and the adder benches belong to signoff/sprig.toml.
-     - The routed check of signoff/central.toml (planned with the csla16_central block flow; not built yet).
+     - The routed check of signoff/central.toml, which passes on csla16_central: every central cell as now drawn, LVS of 2460 devices and DRC clean.
    * - R8 Pending rows open the gate
      - A run whose only failures are pending rows ends SIGNOFF OPEN with exit status 0.
        A rule that the full run starts only after the central run passes was therefore always met.
@@ -138,7 +139,8 @@ now gives.
        An sp_dca_1 whose A pin is wired to the wrong bit passes all six vectors, and 0002 + 0002 then gives 0000.
      - high
      - The generated csla16 and csla16_central are proved equal to {CO, S} = A + B + CI in Yosys with the cells' functional models, and the ngspice run adds vectors with A = B = 1 at every sp_dca_1 bit.
-     - The equivalence proof and the added vectors (planned with the RTL generator and ``sprig vectors``; not built yet).
+     - ``sprig block`` proves the core of csla16_central equal to {CO, S} = A + B + CI in Yosys with the cells' Liberty functions before the flow runs, and tests/test_block.py shows that a copy with A and CI1 of bit 9 swapped fails the proof.
+       The vectors with A = B = 1 at every sp_dca_1 bit are not added to the ngspice run yet (row brief:check:csla16_adds).
    * - S2 Table 1 misses the worst transitions
      - Every vector starts from 0, and no vector moves a carry through all five stages.
        Holding A = FFFF and CI = 0 while B goes from 0001 to 0000 does, so a period taken from Table 1 can be too short.
@@ -244,9 +246,9 @@ budgets were recomputed from the measured runs.
      - Every cell is judged once (the architecture, section CI).
        The configuration of the further cells holds the six further cells and csla16, each configuration has its own Liberty files, and each fault sits in the configuration of its cell.
        If ``signoff`` cannot check a routed block whose cells are judged in another configuration, a pending row whose reason starts with tool: says so, and the share is set again from measured runs.
-     - signoff/central.toml holds sp_tgmux2_1, sp_xnx2_1 and sp_dca_1 with the six faults of sp_dca_1, and signoff/central-dfrbp4.toml holds sp_dfrbp4_1 with its two faults, so no fault of sp_dca_1 simulates sp_dfrbp4_1.
+     - signoff/central.toml holds the four central cells, csla16_central and the two faults of sp_dfrbp4_1, and signoff/central-dca.toml holds sp_dca_1 alone with its six faults, so no fault of sp_dca_1 simulates sp_dfrbp4_1.
+       sp_dca_1 is therefore judged twice, because the routed check needs every cell of the block in its configuration (finding W8).
        ``make check`` prints each check's and fault's time after each run (``sprig signoff-times``), and the CI guide gives the tables of a measured run.
-       What ``signoff`` cannot judge across the two configurations (the locked rows of the other configuration's cells, abutment between them, and a routed block that uses all four cells) is a tool: row of ``signoff/pending``, and ``make abut`` stands in for the abutment.
    * - R19 The gate reads a verdict before the run that writes it
      - ``make check`` runs the project's tests before the central sign-off run, so a gate written as a test finds no verdict on a clean clone, or that of an earlier run.
        A central run that ends SIGNOFF OPEN exits with status 0, so a gate that follows the exit status would let the run of the further cells start.
@@ -314,12 +316,17 @@ Found in use
    * - W8 Checks that stop at a configuration's edge
      - With sp_dfrbp4_1 judged in a configuration of its own, ``signoff`` judged the locked width and bench rows of the other configuration's cells and failed them ("sp_xnx2_1 has no layout yet"), never placed sp_dfrbp4_1 beside the other three cells in its abutment array, and refused a probe block that placed a cell the configuration did not list ("lvs: sp_dfrbp4_1 is not in library.cells").
      - medium
-     - Each such row is a pending row whose reason starts with tool: and names the configuration that judges it.
-       ``make abut`` places sp_dfrbp4_1 beside each of the other three cells in every order and flip, with rows above and below, and runs the kit's three deck runs.
-       A routed block that uses cells of both configurations has no stand-in yet (row brief:tool:routed_across_configurations).
-     - ``make abut`` and tests/test_abutment.py (a planted Metal1 bar across a cell edge fails M1.b at every junction), and the CI guide's table of the routed probe.
+     - signoff/central.toml lists all four central cells with csla16_central, so its abutment and routed checks see every pair and the whole block.
+       The faults of sp_dca_1 sit in signoff/central-dca.toml with sp_dca_1 alone, which judges the locked rows of the other three cells as failed; each such row is a pending row whose reason starts with tool: and names the configuration that judges it.
+       ``make abut`` stays for the further cells, which will sit in another configuration, and runs outside CI.
+     - The abutment and routed checks of signoff/central.toml, tests/test_abutment.py (a planted Metal1 bar across a cell edge fails M1.b at every junction), and the CI guide's table of the routed probe.
    * - W9 A setup sweep that could not tell a setup twice as long
      - The setup cross-check of sp_dfrbp4_1 swept D0 from 0 to 248 ps, while twice the Liberty setup is 285.8 ps, so a setup that long would have stopped the test as "even 248 ps fails" rather than at its "twice as long" assertion.
      - low
      - The coarse sweep reaches 320 ps, and the test asserts that its end lies past twice the Liberty setup and 8 ps.
      - tests/test_dfrbp4_crosscheck.py, setup against a sweep.
+   * - W10 A dont_touch on the registers stops global placement
+     - With set_dont_touch on every instance, as the plan gave it for every ``sp_`` instance, the timing-driven global placement of csla16_central stopped with "RSZ-3006 Failed to insert buffer before loads for net RESET_B", because the RESET_B pin of each sp_dfrbp4_1 was dont_touch.
+     - medium
+     - set_dont_touch covers every datapath instance (sp_xnx2_1, sp_dca_1, sp_tgmux2_1, the restoring sg13g2_inv_1 and the stage sg13g2_buf_4) and leaves the registers free, which the resizer cannot remove, so it can buffer RESET_B and CLK.
+     - ``sprig block csla16_central``, whose count of every RTL cell in the final database fails a removed or resized datapath instance.

@@ -10,6 +10,8 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from sprig import KIT, ROOT, abutment, bench, build, draw, logic, pcells, pins, signofftimes, template
+from sprig.block import flow as block_flow
+from sprig.block import rtl
 from sprig.char import liberty as liberty_writer
 from sprig.char import run as char_run
 from sprig.char import sequential as char_sequential
@@ -297,6 +299,20 @@ def command_abut(args):
     print(f"[sprig] abutment clean: {len(array.pairs)} slots, zero items in {len(reports)} deck runs")
 
 
+def command_rtl(args):
+    adder = rtl.central(args.name, [int(width) for width in args.split.split(",")] if args.split else None,
+                        args.interval)
+    path = Path(args.out) / f"{args.name}.v"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(rtl.verilog(adder, f"sprig rtl {args.name}"))
+    print(f"[sprig] wrote {path}: {', '.join(f'{count} {cell}' for cell, count in sorted(rtl.counts(adder).items()))}")
+
+
+def command_block(args):
+    with Step(f"block {args.name}"):
+        block_flow.build_block(args.name, Path(args.out), args.cores)
+
+
 def cell_names(args, drafts=False):
     """Named cells; drafts admits cells whose PCell is not registered yet"""
     known = set(pcells.CELLS) | (set(library.DRAFTS) if drafts else set())
@@ -375,6 +391,20 @@ def main(argv=None):
     abut.add_argument("--out", default="build/abut", help="output folder (default %(default)s)")
     abut.set_defaults(run=command_abut)
 
+    rtl_parser = commands.add_parser("rtl", help="structural Verilog of an adder from its stage split")
+    rtl_parser.add_argument("name")
+    rtl_parser.add_argument("--split", default="", help="stage widths, comma-separated (default: the adder's own)")
+    rtl_parser.add_argument("--interval", type=int, default=0,
+                            help="carry TGs between restoring pairs (default: the adder's own)")
+    rtl_parser.add_argument("--out", default="build/rtl", help="output folder (default %(default)s)")
+    rtl_parser.set_defaults(run=command_rtl)
+
+    block = commands.add_parser("block", help="RTL, place and route with ORFS, merged GDS and OpenSTA reports")
+    block.add_argument("name")
+    block.add_argument("--out", default="build", help="build folder (default build)")
+    block.add_argument("--cores", type=int, default=2, help="cores for OpenROAD (default 2)")
+    block.set_defaults(run=command_block)
+
     args = parser.parse_args(argv)
     if args.kit != KIT:
         print(f"sprig: kit {args.kit!r} is not supported; SPRIG cells are drawn for {KIT} only", file=sys.stderr)
@@ -384,7 +414,8 @@ def main(argv=None):
     except (build.UnknownCell, template.TemplateError, draw.DrawError, lef.LefError,
             cdl.SchematicError, pins.PinError, logic.LogicError, char_run.CharError, DeckError, WaveError,
             liberty_writer.LibertyError, library.ViewError, verilog.DelayError, CompareError, BisectError,
-            bench.BenchError, signofftimes.TimesError, abutment.AbutmentError, ValueError) as error:
+            bench.BenchError, signofftimes.TimesError, abutment.AbutmentError, rtl.RtlError,
+            block_flow.BlockError, ValueError) as error:
         print(f"sprig: {error}", file=sys.stderr)
         return 1
     return 0

@@ -73,19 +73,6 @@ def test_placements_cover_every_order_and_flip(cells, tmp_path):
     print(f"[test] {slots} slots, {sum(seen.values())} instances")
 
 
-def test_real_cells_abut_cleanly():
-    # read the reports of make abut, which ran on the cells of this build
-    out = ROOT / "build" / "abut"
-    names = [name for name, _, _ in abutment.RUNS]
-    assert names == ["back", "extra", "front"]
-    for name in names:
-        path = out / f"{name}.lyrdb"
-        assert path.is_file(), f"{path} is missing: run make abut first"
-        report = abutment.read_report(path, name)
-        assert report.count == 0, dict(report.items)
-    assert (out / f"{abutment.TOP}.gds").is_file(), f"no array in {out}"
-
-
 def test_planted_overlap_fails(cells, tmp_path, rules):
     # copy sp_tgmux2_1 and put a Metal1 bar across its right edge, beside the neighbour's Metal1
     layout = db.Layout()

@@ -1,7 +1,10 @@
 """Structural RTL of the carry select adders"""
 
+import subprocess
+import tempfile
 from collections import Counter
 from dataclasses import dataclass, field
+from pathlib import Path
 
 
 class RtlError(Exception):
@@ -164,3 +167,71 @@ def verilog(adder, command):
         lines.append(f"  (* keep *) {cell} {name} ({connections});")
     lines += ["", "endmodule", ""]
     return "\n".join(lines)
+
+
+def core(adder):
+    """The adder between its registers, as a module of its own: a_q, b_q and ci_q in, sum and carry_out out"""
+    bits = adder.width
+    top = bits - 1
+    lines = [
+        f"module {adder.name}_core (a_q, b_q, ci_q, sum, carry_out);",
+        f"  input [{top}:0] a_q, b_q;",
+        "  input ci_q;",
+        f"  output [{top}:0] sum;",
+        "  output carry_out;",
+        f"  wire [{top}:0] x, xn, s1, s2, co1, co2;",
+    ]
+    lines += [f"  wire {wire};" for wire in adder.wires if wire != "carry_out"]
+    for cell, name, pins in adder.instances:
+        if cell == "sp_dfrbp4_1":
+            continue
+        if cell == "assign":
+            lines.append(f"  assign {name} = {pins};")
+            continue
+        connections = ", ".join(f".{pin}({net})" for pin, net in pins.items())
+        lines.append(f"  {cell} {name} ({connections});")
+    lines += ["endmodule", ""]
+    return "\n".join(lines)
+
+
+def reference(adder):
+    bits = adder.width
+    top = bits - 1
+    return "\n".join([
+        f"module {adder.name}_sum (a_q, b_q, ci_q, sum, carry_out);",
+        f"  input [{top}:0] a_q, b_q;",
+        "  input ci_q;",
+        f"  output [{top}:0] sum;",
+        "  output carry_out;",
+        "  assign {carry_out, sum} = a_q + b_q + ci_q;",
+        "endmodule",
+        "",
+    ])
+
+
+def prove(adder, libraries, folder=None):
+    """Prove in Yosys, with the cells' Liberty functions, that the core adds; raise RtlError where it does not"""
+    with tempfile.TemporaryDirectory() as scratch:
+        folder = Path(folder or scratch)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "core.v").write_text(core(adder))
+        (folder / "sum.v").write_text(reference(adder))
+        reads = "\n".join(f"read_liberty -ignore_miss_func {library}" for library in libraries)
+        script = f"""{reads}
+read_verilog {folder / "core.v"} {folder / "sum.v"}
+hierarchy -check
+flatten
+miter -equiv -flatten -make_assert {adder.name}_sum {adder.name}_core miter
+hierarchy -top miter
+flatten
+opt_clean
+sat -verify -prove-asserts -show-inputs -show-outputs miter
+"""
+        (folder / "prove.ys").write_text(script)
+        finished = subprocess.run(["yosys", "-q", "-l", str(folder / "prove.log"), "-s", str(folder / "prove.ys")],
+                                  capture_output=True, text=True)
+        log = (folder / "prove.log").read_text() if (folder / "prove.log").is_file() else finished.stdout
+        if finished.returncode or "SAT proof finished - no model found: SUCCESS!" not in log:
+            tail = "\n".join(log.splitlines()[-30:])
+            raise RtlError(f"{adder.name}: the core is not proved to equal {{CO, S}} = A + B + CI:\n{tail}")
+    return True

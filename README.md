@@ -27,7 +27,7 @@ You need the ihp-sg13g2 PDK under `$PDK_ROOT`, Python 3.11 as `python3.11`, KLay
 and the sign-off command `signoff`. Two commands build and check the library in a fresh clone:
 
     make          # the cells, their extracted netlists, Liberty at two corners and the library views
-    make check    # the same, then the abutment check, the project's tests and every signoff configuration
+    make check    # the same, then csla16_central, the project's tests and every signoff configuration
 
 The first of them creates the Python environment `build/venv` from `pyproject.toml` and installs the package
 `sprig` in it. Both commands make it again when `pyproject.toml` is newer, and every Python step runs in it.
@@ -37,11 +37,13 @@ The first of them creates the Python environment `build/venv` from `pyproject.to
 | Step | Command | Output in build/ |
 |---|---|---|
 | Layout and cell views | `sprig cell NAME --out build` | gds/, cdl/, lef/ and verilog/ for each cell |
-| Extraction | `signoff extract signoff/central.toml NAME` (sp_dfrbp4_1: `signoff/central-dfrbp4.toml`) | extracted/NAME.spice |
+| Extraction | `signoff extract signoff/central.toml NAME` | extracted/NAME.spice |
 | Characterisation | `sprig char --corner typ,slow NAME` | lib/CORNER/NAME.lib, with the runs in char/NAME/CORNER/ |
 | Library views | `sprig views NAME ...` | lib/sprig_CORNER.lib, lef/sprig.lef, verilog/sprig.v |
 | Liberty of a sign-off configuration | `sprig views NAME ... --part CONFIG` | lib/CONFIG/sprig_CORNER.lib |
 | Kit comparison | `sprig compare NAME KITCELL` | compare/NAME_KITCELL_CORNER/table.md |
+| Adder RTL | `sprig rtl csla16_central` | rtl/csla16_central.v |
+| Routed block | `sprig block csla16_central` | block/csla16_central/ |
 
 `make corners` characterises the cells at the kit's four other corners (fast_1p32V_m40C, typ_1p50V_25C,
 slow_1p35V_125C and fast_1p65V_m40C) and writes their Liberty to `build/lib/sprig_CORNER.lib`. It runs outside
@@ -147,12 +149,77 @@ slew (0.0966 ns) and the second load (0.0234 pF). `sprig cell` reads them from t
 characterised Liberty where there is one, and otherwise from the committed library, and the model's header
 names the file.
 
+## csla16_central
+
+csla16_central is the registered 16-bit carry select adder built from the four central cells and kit cells,
+so that the central cells are placed, routed and signed off before the rest of the library exists. Its stages
+are 2, 2, 3, 4 and 5 bits wide (bits 0-1, 2-3, 4-6, 7-10 and 11-15), and each stage is selected by its
+carry-in C.
+
+| Part | Cells |
+|---|---|
+| Every bit | sp_xnx2_1 for X and XN, sp_dca_1 for both sum-carry pairs, sp_tgmux2_1 for the sum (A0 = S1, A1 = S2, S = C) |
+| First bit of a stage | sp_dca_1 with CI1 tied low and CI2 tied high |
+| Restoring pair | two sg13g2_inv_1 on each of CO1 and CO2, after every second carry TG while at least two TGs follow |
+| Stage carry | sp_tgmux2_1 (A0 = last CO1, A1 = last CO2, S = C) and sg13g2_buf_4, whose output is the next stage's C |
+| Registers | thirteen sp_dfrbp4_1: four for A, four for B, four for S, and one for CI (D0) and CO (D1) with D2 and D3 tied low |
+
+| Port | Direction | Width |
+|---|---|---|
+| CLK | input | 1 |
+| RESET_B | input, active low, clears every register | 1 |
+| A, B | input | 16 each |
+| CI | input | 1 |
+| S | output | 16 |
+| CO | output | 1 |
+
+The restoring pairs fall after bit 5 (stage 4-6), bit 8 (stage 7-10), and bits 12 and 14 (stage 11-15).
+
+### RTL
+
+`sprig rtl csla16_central` writes the structural Verilog from the split, which it takes as a list
+(`--split 2,2,3,4,5`), and from the number of carry TGs between restoring pairs (`--interval 2`). Every
+instance carries `(* keep *)`, so Yosys maps nothing in the adder itself. The committed `rtl/csla16_central.v`
+is this output, and the `rebuilt` check of `signoff/central.toml` compares it with the one that `sprig block`
+writes.
+
+### Place and route
+
+`sprig block csla16_central --cores N` first proves in Yosys that the adder between its registers equals
+{CO, S} = A + B + CI, with each cell's Liberty function, and then runs OpenROAD-flow-scripts from synthesis
+(Yosys with read_slang) to the merged GDS, with the configuration in `flow/csla16_central/`. The platform
+needs these settings:
+
+| Setting | Reason |
+|---|---|
+| ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS with CORNERS = typ slow | the platform leaves ADDITIONAL_LIBS out of LIB_FILES |
+| set_dont_touch on every datapath instance, before the floorplan and again after the PDN step (`flow/keep.tcl`) | global placement removes buffers, such as each stage's sg13g2_buf_4, and the PDN step skips instances that are dont_touch |
+| no dont_touch on the registers | the resizer must buffer RESET_B and CLK at their pins, and stops with RSZ-3006 where a load is dont_touch |
+| MAKE_TRACKS = `flow/tracks.tcl` | 0.48 um in x and 0.42 um in y on Metal1 to Metal5, where the shipped script swaps them |
+| FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 | decap cells break M1.b |
+| DIE_AREA 141.12 by 138.60 um, CORE_AREA from (20.16, 20.16) | the power ring stops with PDN-0185 on a core narrower than about 79 um, and the core sits on the 0.48 by 0.42 grid |
+| OR_SEED = 7 | the only seed of the flow |
+
+The command then reads the final database in OpenROAD (`flow/report.tcl`) and fails unless the block holds as
+many of each sprig cell as the RTL and at least as many of each kit cell, every supply pin of every instance
+is on a net, the flow logs read the sprig Liberty at both corners, and OpenSTA times a path through an
+sp_dca_1 carry at both corners. It writes these files to `build/block/csla16_central/`:
+
+| File | Contents |
+|---|---|
+| csla16_central.gds, .odb, .def, .v, .spef, .sdc | the routed block, its final netlist and the flow's parasitics |
+| summary.json | instances of each master, core and die size, cell area without fill, unconnected supply pins, worst setup and hold slack at each corner |
+| sta_typ_max.rpt, sta_slow_max.rpt (and _min) | OpenSTA's worst setup (hold) path at each corner, with the flow's SPEF and propagated clocks |
+| sta_typ_dca.rpt, sta_slow_dca.rpt | the worst path through a CO1 pin of sp_dca_1 |
+| power_typ.rpt, power_slow.rpt | OpenSTA's power with its default activity, not a simulated workload |
+| orfs/ | the flow's own logs, reports and results |
+
 ## Sign-off
 
 The library is signed off by `signoff`, a tool the project needs and does not contain. `make check` runs
-`signoff run signoff/central.toml` (sp_tgmux2_1, sp_xnx2_1 and sp_dca_1) and then
-`signoff run signoff/central-dfrbp4.toml` (sp_dfrbp4_1) on what it has just built. The CI guide in `doc/`
-says why the cells are split and what each configuration costs. Only a run whose last line is SIGNOFF PASS is
+`signoff run signoff/central.toml` (the four central cells and csla16_central) and then
+`signoff run signoff/central-dca.toml` (sp_dca_1 with its planted faults) on what it has just built. The CI
+guide in `doc/` says why sp_dca_1 is judged twice and what each configuration costs. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item has a row in `signoff/pending` with its reason, and
 SIGNOFF FAIL fails the build.
 
@@ -175,9 +242,9 @@ It prints the table value against ngspice and exits with 0 for a pass, 1 for a f
 
 ### Abutment across configurations
 
-`signoff` checks the abutment of the row cells of one configuration only, so cells that are signed off in
-separate configurations never meet in its array. `make abut`, which `make check` runs before the tests, checks
-sp_tgmux2_1, sp_xnx2_1 and sp_dca_1 against sp_dfrbp4_1 with the same decks:
+`signoff` checks the abutment of the row cells of one configuration only. signoff/central.toml lists every
+central cell, so its own check covers them. The further cells will be signed off in another configuration, and
+`make abut`, which runs outside CI, checks two groups of cells against each other with the same decks:
 
     build/venv/bin/python -m sprig.cli abut --left sp_tgmux2_1,sp_xnx2_1,sp_dca_1 --right sp_dfrbp4_1 --out build/abut
 
@@ -196,9 +263,8 @@ as `signoff` runs them on its own array:
 
 Each run leaves NAME.lyrdb, NAME.log and the command line in NAME.cmd. The check passes only when every report
 reads back with zero items. A deck that exits non-zero and a report that is missing or cannot be parsed fail
-it. The four cells pass. On 2026-12-20 `make abut` took 70.6 s of wall time and 71 s of CPU time, and
-`tests/test_abutment.py` took 14 s more, because its clean case reads the reports of `make abut` and its planted
-case runs the back deck alone.
+it. On 2026-12-20 the four central cells passed, and `make abut` took 70.6 s of wall time and 71 s of CPU time.
+`tests/test_abutment.py` runs a planted case through the back deck alone.
 
 ## CI budget
 

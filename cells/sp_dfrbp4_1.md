@@ -79,7 +79,8 @@ The drawn checks, the spread and the planted faults come from `signoff run signo
 with signoff 1.6c, on the build of this layout and the seeded Liberty of that day. The model checks and the
 rebuilt views come from the run of `.ci/run` on a clean clone of commit a2882d8 held to 6 cores (the CI run),
 which characterises every cell again before it signs off. Both runs judged the four central cells in one
-configuration. sp_dfrbp4_1 is now judged in `signoff/central-dfrbp4.toml`, whose check times the CI guide gives.
+configuration, as `signoff/central.toml` does again now that it holds csla16_central. The CI guide gives the time
+of each check.
 
 | Figure | Value | Run |
 |---|---|---|

@@ -1,38 +1,39 @@
 # Continuous integration
 
 `.ci/run` installs the Debian packages it needs, checks that the tools are on the PATH and runs `make check`.
-That builds the cells from source, extracts and characterises them, writes the library views, checks the
-abutment of cells that are signed off apart, runs the project's tests, and then runs each sign-off
-configuration in turn. After each run it prints the time of every check and planted fault, and it ends by
-printing `signoff/pending`. A run that ends in SIGNOFF FAIL stops CI. SIGNOFF OPEN passes, because every open
-item is a row of the pending list.
+That builds the cells from source, extracts and characterises them, writes the library views, places and
+routes csla16_central, runs the project's tests, and then runs each sign-off configuration in turn. After each
+run it prints the time of every check and planted fault, and it ends by printing `signoff/pending`. A run that
+ends in SIGNOFF FAIL stops CI. SIGNOFF OPEN passes, because every open item is a row of the pending list.
 
 ## Sign-off configurations
 
-A planted fault re-runs its whole check over every cell of its configuration, even when `fails` names one
-item, and the model checks of sp_dfrbp4_1 cost far more than those of the other three cells together. The
-central cells are therefore judged in two configurations, and each cell is judged once in a CI run.
+The routed check needs every cell that a block places in the configuration that judges the block, and a
+planted fault re-runs its whole check over every cell of its configuration, even when `fails` names one item.
+The model checks of sp_dfrbp4_1 cost far more than those of the other three cells together, so a fault of
+sp_dca_1 in the configuration of the block would simulate sp_dfrbp4_1 again each time. The central cells are
+therefore judged in two configurations.
 
-| Configuration | Cells | Benches | Planted faults |
-|---|---|---|---|
-| signoff/central.toml | sp_tgmux2_1, sp_xnx2_1, sp_dca_1 | swing_sp_tgmux2_1, swing_sp_xnx2_1, chain_sp_dca_1, xskew_sp_xnx2_1 | the six of sp_dca_1 |
-| signoff/central-dfrbp4.toml | sp_dfrbp4_1 | clkq_sp_dfrbp4_1 | the two of sp_dfrbp4_1 |
+| Configuration | Cells | Routed block | Benches | Planted faults |
+|---|---|---|---|---|
+| signoff/central.toml | sp_tgmux2_1, sp_xnx2_1, sp_dca_1, sp_dfrbp4_1 | csla16_central | swing_sp_tgmux2_1, swing_sp_xnx2_1, chain_sp_dca_1, xskew_sp_xnx2_1, clkq_sp_dfrbp4_1 | the two of sp_dfrbp4_1 |
+| signoff/central-dca.toml | sp_dca_1 | none | none | the six of sp_dca_1 |
 
-Both include the locked `signoff/central.limits.toml`. Each reads a Liberty file of its own cells only,
-which `make views` writes to `build/lib/NAME/` from the same results as the merged library, because the
-liberty check fails a library that holds a cell the configuration does not list. The rebuilt check of
-`signoff/central.toml` compares the committed merged views with the ones just built.
+Both include the locked `signoff/central.limits.toml`. signoff/central.toml reads the merged Liberty of
+`build/lib/`, and signoff/central-dca.toml a Liberty of sp_dca_1 alone, which `make views` writes to
+`build/lib/central-dca/` from the same results, because the liberty check fails a library that holds a cell
+the configuration does not list. The rebuilt check of `signoff/central.toml` compares the committed merged
+views and `rtl/csla16_central.v` with the ones just built.
 
-What `signoff` cannot do across the two configurations is a row of `signoff/pending` whose reason starts
-with `tool:`:
+sp_dca_1 is judged in both configurations, which costs the clean checks of one combinational cell. In
+signoff/central-dca.toml `signoff` judges every row of the locked specification, and the width and bench rows
+of the other three cells fail with "has no layout yet" or "there is no [[bench]] named ...". Each such row is
+a row of `signoff/pending` whose reason starts with `tool:` and names signoff/central.toml, where it is judged.
 
-- It judges every row of the locked specification in each configuration that includes it. The width rows
-  and the bench rows of the cells in the other configuration fail with "has no layout yet" or "there is no
-  [[bench]] named ...". Each such row is listed under the configuration where it cannot be measured, and it
-  is judged in the other one.
-- It checks abutment among the cells of one configuration only, and `library.abuts` is set by the locked
-  limits. `make abut` places sp_dfrbp4_1 beside each of the other three cells in every order and flip and runs
-  the kit's three deck runs on the array (row `brief:tool:abutment_across_configurations`).
+`make abut` places the cells of one group beside those of another and runs the kit's three deck runs on the
+array. It stood in while sp_dfrbp4_1 was judged apart from the other three cells, and it runs outside CI now,
+because signoff/central.toml checks the abutment of every pair of central cells. It will be needed again for
+the further cells, whose configuration cannot place them beside the central ones.
 
 ### A routed block
 
@@ -51,10 +52,8 @@ the same placement, each judged with `signoff run FILE --only routed` by a confi
 
 A configuration that holds a routed block must therefore list every cell that the block places, and the
 block must place every cell that the configuration lists. csla16_central uses all four central cells, so
-neither configuration can judge it alone. By the fourth case, each configuration needs a routed block of its own
-cells; a block of sp_dfrbp4_1 alone was not tried.
-Both configurations have a pending row `routed` until a block exists, and the row
-`brief:tool:routed_across_configurations` records the limit.
+signoff/central.toml lists all four. On 2026-12-21 its routed check passed on csla16_central: every central
+cell as now drawn, LVS of 2460 devices and the kit's DRC with no violation, in 69 s.
 
 ## Times
 
