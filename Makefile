@@ -15,7 +15,7 @@ CORNERS := typ,slow
 OTHER_CORNERS := fast_1p32V_m40C,typ_1p50V_25C,slow_1p35V_125C,fast_1p65V_m40C
 BENCH_JOBS := 3
 
-.PHONY: all cells abut extract char bench-char views corners commit-views check test signoff pending clean
+.PHONY: all cells abut extract char bench-char views corners commit-views check test signoff pending vectors clean
 
 all: views
 
@@ -74,6 +74,10 @@ signoff: views
 		$(STEP) "signoff $$config" signoff run $$config || exit 1; \
 		$(SPRIG) signoff-times build/signoff/$$(basename $$config .toml) || exit 1; \
 	done
+
+# Table 1 vectors on the routed block in Icarus and ngspice, and the last stage against OpenSTA
+vectors:
+	@$(STEP) vectors $(SPRIG) vectors table1
 
 pending:
 	@echo "[make] open items in signoff/pending:"

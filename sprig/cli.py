@@ -10,6 +10,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from sprig import KIT, ROOT, abutment, bench, build, draw, logic, pcells, pins, signofftimes, template
+from sprig.block.vectors import VectorError
 from sprig.char import liberty as liberty_writer
 from sprig.char import run as char_run
 from sprig.char import sequential as char_sequential
@@ -315,6 +316,17 @@ def command_signoff_times(args):
             print(signofftimes.table(folder), end="")
 
 
+def command_vectors(args):
+    from sprig.block import vectors
+
+    failures = vectors.table1(args.out, args.jobs)
+    for failure in failures:
+        print(f"sprig: {failure}", file=sys.stderr)
+    if failures:
+        raise VectorError(f"Table 1 vectors: {len(failures)} failures")
+    print("[vectors] every vector passed in both models")
+
+
 def add_cells(parser):
     parser.add_argument("names", nargs="*", metavar="NAME")
     parser.add_argument("--all", action="store_true", help="every cell of the library")
@@ -375,6 +387,12 @@ def main(argv=None):
     abut.add_argument("--out", default="build/abut", help="output folder (default %(default)s)")
     abut.set_defaults(run=command_abut)
 
+    vectors_parser = commands.add_parser("vectors", help="vectors on the routed adder in Icarus and ngspice")
+    vectors_parser.add_argument("table", choices=["table1"], help="vector set (table1: the six of Table 1)")
+    vectors_parser.add_argument("--out", default="build", help="build folder that holds block/ and gds/ (default build)")
+    vectors_parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once (default 3)")
+    vectors_parser.set_defaults(run=command_vectors)
+
     args = parser.parse_args(argv)
     if args.kit != KIT:
         print(f"sprig: kit {args.kit!r} is not supported; SPRIG cells are drawn for {KIT} only", file=sys.stderr)
@@ -384,7 +402,7 @@ def main(argv=None):
     except (build.UnknownCell, template.TemplateError, draw.DrawError, lef.LefError,
             cdl.SchematicError, pins.PinError, logic.LogicError, char_run.CharError, DeckError, WaveError,
             liberty_writer.LibertyError, library.ViewError, verilog.DelayError, CompareError, BisectError,
-            bench.BenchError, signofftimes.TimesError, abutment.AbutmentError, ValueError) as error:
+            bench.BenchError, signofftimes.TimesError, abutment.AbutmentError, VectorError, ValueError) as error:
         print(f"sprig: {error}", file=sys.stderr)
         return 1
     return 0
