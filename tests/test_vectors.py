@@ -119,6 +119,7 @@ def test_kit_inverter_delay_is_near_its_liberty(tmp_path):
         assert float(table.get_array("index_1")[0][1]) == slew_ns
         assert float(table.get_array("index_2")[0][2]) == load_pf
         liberty_ps = float(table.get_array("values")[1][2]) * 1000
+        print(f"sg13g2_inv_1 cell_{name}: ngspice {measured[name]:.1f} ps, Liberty {liberty_ps:.1f} ps")
         assert measured[name] == pytest.approx(liberty_ps, rel=0.15), (name, measured, liberty_ps)
     assert measured["rise"] != pytest.approx(measured["fall"], rel=0.05)
 
@@ -172,6 +173,24 @@ def test_undecided_q_fails():
     data["v(xblock.co)"] = np.full_like(data["time"], VDD / 2)
     with pytest.raises(vectors.VectorError, match="neither 0 nor 1"):
         judge(data, want)
+
+
+def test_first_run_reads_no_capture():
+    want = vectors.expected(0x0800, 0xFFFF, 0)
+    delay, _, _, result = vectors.judge(waves_for(want, {}), BITS, RESETS, COLUMNS, want, VDD, PERIOD_NS, 5,
+                                        captures=False)
+    assert result is None and delay == pytest.approx(500 + 50 - 10, abs=0.5)
+
+
+def test_sta_output_without_an_arrival_fails():
+    text = "sta_worst_pins = a_reg0/Q0 carry_reg/D1\nsta_worst_ns = 1.9\nsta_matched_pins = a_reg0/Q0\n"
+    with pytest.raises(vectors.VectorError, match="matched path"):
+        vectors.sta_figures(text)
+    garbled = text + "sta_matched_ns = INF?\n"
+    with pytest.raises(vectors.VectorError, match="not a number"):
+        vectors.sta_figures(garbled)
+    figures = vectors.sta_figures(text + "sta_matched_ns = 1.8\n")
+    assert figures["worst"] == (1900.0, ["a_reg0/Q0", "carry_reg/D1"])
 
 
 def test_icarus_wrong_sum_fails():

@@ -48,18 +48,19 @@ CORNERS = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C"}
 # 2 ns to bring them near the supply.
 RESET_NS = 0.05
 INPUTS_NS = 0.15
-LAUNCH_NS = 3.2
+LAUNCH_NS = 2.3
 # share of the supply that every RESET_B pin must have reached at the launch
 RELEASED = 0.9
 RAMP_NS = 0.02
-# first run, whose capture edge comes late enough for any sum to settle
-LONG_PERIOD_NS = 5.0
-# time after the capture edge at which Q is read
-READ_NS = 0.6
-# time step and options of the transient, with the characterisation's tolerances
+# first run, which ends where its capture edge would come, late enough for any sum to settle
+LONG_PERIOD_NS = 3.0
+# time after the capture edge at which Q is read; the clock tree and clock-to-Q of s_reg3 take 0.55 ns
+READ_NS = 1.0
+# Keep the characterisation's reltol and chgtol but leave trtol at its default of 7 and allow 50 ps steps.
+# On vector 3 this moved the CO delay by 0.1 ps against trtol=1 with 10 ps steps, at 57% of the CPU time.
 STEP_NS = 0.01
-LARGEST_STEP_NS = 0.01
-OPTIONS = deck_module.OPTIONS
+LARGEST_STEP_NS = 0.05
+OPTIONS = "method=trap chgtol=1e-15 reltol=1e-4 klu"
 OUTPUT_LOAD_PF = 0.01
 
 # every run of the command, both models, must fit in this many core-minutes
@@ -229,7 +230,9 @@ def run_icarus(netlist, models, folder, kit_root):
     for path in [Path(netlist), Path(models)] + [Path(model) for model in kit]:
         if not path.is_file():
             raise VectorError(f"{path}: not found")
-    command = ["iverilog", "-g2012", "-o", str(folder / "table1.vvp"), str(bench), str(netlist), str(models)] + kit
+    # take the path delays of the specify blocks; Icarus does not support their timing checks
+    command = ["iverilog", "-g2012", "-gspecify", "-o", str(folder / "table1.vvp"), str(bench), str(netlist),
+               str(models)] + kit
     log = folder / "icarus.log"
     with log.open("w") as handle:
         for step in (command, ["vvp", "-n", str(folder / "table1.vvp")]):
@@ -381,11 +384,12 @@ def check_nodes(text, bits, block=BLOCK):
 
 # transistor level
 
-def deck(vector, period_ns, netlist, ports, bits, resets, corner, kit_root, options=OPTIONS,
+def deck(vector, period_ns, netlist, ports, bits, resets, corner, kit_root, captures=True, options=OPTIONS,
          largest_step_ns=LARGEST_STEP_NS, block=BLOCK):
+    """The deck of one vector; without captures it stops where the capture edge would come"""
     number, a, b, ci = vector
     capture = LAUNCH_NS + period_ns
-    stop = capture + READ_NS
+    stop = capture + READ_NS if captures else capture
     lines = [
         f"table 1 vector {number} of {block}, clock period {period_ns:g} ns",
         f".lib {Path(kit_root) / deck_module.MODELS} {deck_module.SECTIONS[corner['process']]}",
@@ -411,8 +415,9 @@ def deck(vector, period_ns, netlist, ports, bits, resets, corner, kit_root, opti
 
     # launch and capture
     fall = LAUNCH_NS + period_ns / 2
-    edges = [(0, 0), (LAUNCH_NS, 0), (LAUNCH_NS + RAMP_NS, "{vdd}"), (fall, "{vdd}"), (fall + RAMP_NS, 0),
-             (capture, 0), (capture + RAMP_NS, "{vdd}")]
+    edges = [(0, 0), (LAUNCH_NS, 0), (LAUNCH_NS + RAMP_NS, "{vdd}"), (fall, "{vdd}"), (fall + RAMP_NS, 0)]
+    if captures:
+        edges += [(capture, 0), (capture + RAMP_NS, "{vdd}")]
     lines.append("vclk CLK 0 pwl(" + " ".join(f"{t:.4f}n {v}" for t, v in edges) + ")")
 
     # output loads as in the SDC
@@ -426,7 +431,7 @@ def deck(vector, period_ns, netlist, ports, bits, resets, corner, kit_root, opti
     columns += [f"v(xblock.{node(net)})" for net in resets]
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {STEP_NS}n {stop:.4f}n 0 {largest_step_ns}n",
-              f"wrdata waves.txt {' '.join(columns)}", ".endc", ".end"]
+              f"wrdata waves.txt {' '.join(columns)}", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n", columns
 
 
@@ -455,7 +460,7 @@ class Transient:
     failure: str = ""
 
 
-def judge(data, bits, resets, columns, want, vdd, period_ns, number):
+def judge(data, bits, resets, columns, want, vdd, period_ns, number, captures=True):
     """Delay to the last changing result bit, each bit's delay, and the captured (CO, S)
 
     Every result net is 0 before the launch, since the registers are clear. A bit changes when its expected
@@ -465,7 +470,7 @@ def judge(data, bits, resets, columns, want, vdd, period_ns, number):
     """
     times = data["time"]
     wave = {column: data[column.lower()] for column in columns}
-    capture = (LAUNCH_NS + period_ns) * 1e-9
+    capture = min((LAUNCH_NS + period_ns) * 1e-9, times[-1])
     launch = last_crossing(times, wave[columns[0]], vdd / 2, (LAUNCH_NS - RAMP_NS) * 1e-9,
                            (LAUNCH_NS + 2 * RAMP_NS) * 1e-9)
     if launch is None:
@@ -494,6 +499,8 @@ def judge(data, bits, resets, columns, want, vdd, period_ns, number):
     if not delays:
         raise VectorError(f"vector {number}: no result bit changes, so no delay can be measured")
     last = max(delays, key=delays.get)
+    if not captures:
+        return delays[last], last, delays, None
 
     # captured result, read at the end of the run
     captured = []
@@ -506,19 +513,17 @@ def judge(data, bits, resets, columns, want, vdd, period_ns, number):
     return delays[last], last, delays, result
 
 
-def simulate(vector, period_ns, netlist, ports, bits, resets, corner, kit_root, folder, options=OPTIONS,
-             largest_step_ns=LARGEST_STEP_NS):
+def simulate(vector, period_ns, netlist, ports, bits, resets, corner, kit_root, folder, captures=True):
     """One vector in its own folder and process; failures are returned in the Transient, not raised"""
     start, cpu_start = time.monotonic(), cpu_seconds()
     number, a, b, ci = vector
     outcome = Transient(number, period_ns)
     try:
-        text, columns = deck(vector, period_ns, netlist, ports, bits, resets, corner, kit_root, options,
-                             largest_step_ns)
+        text, columns = deck(vector, period_ns, netlist, ports, bits, resets, corner, kit_root, captures)
         char_run.run_ngspice(Path(folder), text, kit_root, limit_s=1800)
         data = waves.read(Path(folder) / "waves.txt", columns)
         outcome.delay_ps, outcome.last_bit, outcome.bit_delays_ps, outcome.result = judge(
-            data, bits, resets, columns, expected(a, b, ci), corner["vdd"], period_ns, number)
+            data, bits, resets, columns, expected(a, b, ci), corner["vdd"], period_ns, number, captures)
     except (VectorError, char_run.CharError, waves.WaveError) as error:
         outcome.failure = str(error)
     outcome.cpu_s = round(cpu_seconds() - cpu_start, 2)
@@ -577,30 +582,37 @@ read_verilog {netlist}
 link_design {block}
 read_spef {spef}
 read_sdc {sdc}
-set paths [find_timing_paths -through [get_pins {through}] -rise_to [get_pins {endpoint}] -corner typ -path_delay max]
-if {{[llength $paths] != 1}} {{ puts "no path through {through} to {endpoint}"; exit 1 }}
-set points [get_property [lindex $paths 0] points]
-puts "sta_start = [get_full_name [get_property [lindex $points 0] pin]]"
-puts "sta_arrival_ns = [get_property [lindex $points end] arrival]"
-report_checks -through [get_pins {through}] -rise_to [get_pins {endpoint}] -corner typ -path_delay max \\
-  -format full_clock_expanded -fields {{slew cap input_pins}} -digits 4
+foreach {{name launch}} {{worst {{}} matched {{-rise_through [get_pins {launch}]}}}} {{
+  set paths [find_timing_paths {{*}}[subst $launch] -through [get_pins {through}] -rise_to [get_pins {endpoint}] \\
+    -corner typ -path_delay max]
+  if {{[llength $paths] != 1}} {{ puts "no $name path through {through} to {endpoint}"; exit 1 }}
+  set points [get_property [lindex $paths 0] points]
+  puts "sta_${{name}}_pins = [join [lmap point $points {{get_full_name [get_property $point pin]}}]]"
+  puts "sta_${{name}}_ns = [get_property [lindex $points end] arrival]"
+  report_checks {{*}}[subst $launch] -through [get_pins {through}] -rise_to [get_pins {endpoint}] -corner typ \\
+    -path_delay max -format full_clock_expanded -fields {{slew cap input_pins}} -digits 4
+}}
 """
 
 
 def sta_figures(text):
-    found = dict(re.findall(r"^(sta_\w+) = (\S+)$", text, flags=re.M))
-    if "sta_arrival_ns" not in found or "sta_start" not in found:
-        raise VectorError("OpenSTA printed no arrival time")
-    try:
-        arrival = float(found["sta_arrival_ns"])
-    except ValueError:
-        raise VectorError(f"OpenSTA's arrival {found['sta_arrival_ns']!r} is not a number") from None
-    return arrival * 1000, found["sta_start"]
+    """{worst, matched: (ps, pins)} from the script's lines"""
+    found = dict(re.findall(r"^(sta_\w+) = (.+)$", text, flags=re.M))
+    figures = {}
+    for name in ("worst", "matched"):
+        if f"sta_{name}_ns" not in found or f"sta_{name}_pins" not in found:
+            raise VectorError(f"OpenSTA printed no arrival time of the {name} path")
+        try:
+            figures[name] = (float(found[f"sta_{name}_ns"]) * 1000, found[f"sta_{name}_pins"].split())
+        except ValueError:
+            raise VectorError(f"OpenSTA's arrival {found[f'sta_{name}_ns']!r} is not a number") from None
+    return figures
 
 
 def run_sta(block_folder, liberty_folder, folder, kit_root, block=BLOCK, through="cmux4/X",
-            endpoint="carry_reg/D1"):
-    """OpenSTA's arrival at endpoint from the CLK port, typ corner, rising at the end; (ps, start pin)"""
+            endpoint="carry_reg/D1", launch="a_reg0/Q0"):
+    """OpenSTA's arrivals at endpoint from the CLK port at typ, rising there: the worst path, and the one
+    that rises at launch as vector 3 does"""
     block_folder, kit_root = Path(block_folder), Path(kit_root)
     files = {
         "kit_typ": kit_root / KIT_LIBERTY.format(corner=CORNERS["typ"]),
@@ -616,7 +628,7 @@ def run_sta(block_folder, liberty_folder, folder, kit_root, block=BLOCK, through
             raise VectorError(f"{path}: not found")
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / "sta.tcl"
-    script.write_text(STA_SCRIPT.format(block=block, through=through, endpoint=endpoint,
+    script.write_text(STA_SCRIPT.format(block=block, through=through, endpoint=endpoint, launch=launch,
                                         **{key: path.resolve() for key, path in files.items()}))
     try:
         result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
@@ -672,19 +684,20 @@ def typical_corner():
     raise VectorError("the template has no typical corner")
 
 
-def transients(period, netlist, ports, bits, resets, corner, kit_root, folder, jobs, stage):
+def transients(period, netlist, ports, bits, resets, corner, kit_root, folder, jobs, stage, captures=True):
     """The six vectors at one clock period, one process each, at most jobs at once"""
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = [pool.submit(simulate, vector, period, netlist, ports, bits, resets, corner, kit_root,
-                               folder / f"{stage}_vector{vector[0]}") for vector in VECTORS]
+                               folder / f"{stage}_vector{vector[0]}", captures) for vector in VECTORS]
         outcomes = []
         for future in futures:
             outcome = future.result()
             if outcome.failure:
                 progress(f"{stage} run, vector {outcome.number}: FAILED, {outcome.failure}")
             else:
-                progress(f"{stage} run, vector {outcome.number}: {result_text(*outcome.result)}, last bit "
-                         f"{outcome.last_bit} at {outcome.delay_ps:.1f} ps, {outcome.cpu_s / 60:.2f} core-minutes")
+                captured = f"{result_text(*outcome.result)}, " if outcome.result else ""
+                progress(f"{stage} run, vector {outcome.number}: {captured}last bit {outcome.last_bit} at "
+                         f"{outcome.delay_ps:.1f} ps, {outcome.cpu_s / 60:.2f} core-minutes")
             outcomes.append(outcome)
     return outcomes
 
@@ -750,21 +763,15 @@ def table1(out="build", jobs=3, block=BLOCK):
     first = []
     if ready:
         with costs.part("ngspice, first run"):
-            progress(f"ngspice first run at {LONG_PERIOD_NS:g} ns, {jobs} at once")
+            progress(f"ngspice first run, {LONG_PERIOD_NS:g} ns from the launch, {jobs} at once")
             first = transients(LONG_PERIOD_NS, netlist, ports, bits, resets, corner, kit_root, folder, jobs,
-                               "first")
+                               "first", captures=False)
     for outcome in first:
         rows[outcome.number]["delay_ps"] = outcome.delay_ps
         rows[outcome.number]["last_bit"] = outcome.last_bit
         summary["vectors"][str(outcome.number)] = {"first": outcome.__dict__}
         if outcome.failure:
             failures.append(f"ngspice first run, vector {outcome.number}: {outcome.failure}")
-        else:
-            try:
-                check_result("ngspice first run", outcome.number, outcome.result,
-                             expected(*VECTORS[outcome.number - 1][1:]))
-            except VectorError as error:
-                failures.append(str(error))
 
     # clock period from the worst delay and the setup
     period = None
@@ -801,11 +808,12 @@ def table1(out="build", jobs=3, block=BLOCK):
 
     # OpenSTA against ngspice on the last stage
     with costs.part("OpenSTA"):
-        progress("OpenSTA, typ corner, CLK to carry_reg/D1 rising through cmux4")
+        progress("OpenSTA, typ corner, CLK to carry_reg/D1 rising, through cmux4")
         try:
-            sta_ps, start = run_sta(block_folder, out / "lib", folder / "sta", kit_root, block)
-            summary["sta"] = {"path": f"CLK to {start} to cmux4/X to carry_reg/D1, rising at D1",
-                              "sta_ps": sta_ps}
+            paths = run_sta(block_folder, out / "lib", folder / "sta", kit_root, block)
+            sta_ps, pins = paths["worst"]
+            summary["sta"] = {"sta_ps": sta_ps, "pins": pins, "rising_launch_ps": paths["matched"][0],
+                              "rising_launch_pins": paths["matched"][1]}
             timed = next((outcome for outcome in first if outcome.number == STA_VECTOR), None)
             spice_ps = timed.bit_delays_ps.get("CO") if timed and not timed.failure else None
             if spice_ps is None:
@@ -814,8 +822,18 @@ def table1(out="build", jobs=3, block=BLOCK):
                 ratio = round(spice_ps / sta_ps, 3)
                 summary["sta"] |= {"ngspice_ps": spice_ps, "vector": STA_VECTOR, "ratio": ratio,
                                    "miss": ratio > STA_MISS_RATIO}
-                progress(f"carry_out rising: ngspice {spice_ps:.1f} ps, OpenSTA {sta_ps:.1f} ps, ratio {ratio:.3f}"
+                progress(f"carry_out rising: ngspice {spice_ps:.1f} ps in vector {STA_VECTOR}, OpenSTA {sta_ps:.1f} "
+                         f"ps from {pins[0]}, ratio {ratio:.3f}"
                          + (f", above {STA_MISS_RATIO}: a miss" if ratio > STA_MISS_RATIO else ""))
+
+            # the same path against the rising carry_out of every vector, since vector 3 need not sensitise it
+            others = {str(outcome.number): round(outcome.bit_delays_ps["CO"] / sta_ps, 3) for outcome in first
+                      if not outcome.failure and "CO" in outcome.bit_delays_ps}
+            summary["sta"]["ratio_by_vector"] = others
+            if others:
+                worst = max(others, key=others.get)
+                progress(f"carry_out rising against the same path: largest ratio {others[worst]:.3f} in vector "
+                         f"{worst}" + (f", above {STA_MISS_RATIO}" if others[worst] > STA_MISS_RATIO else ""))
         except VectorError as error:
             failures.append(f"OpenSTA: {error}")
 
