@@ -246,6 +246,11 @@ def test_floating_capacitors_are_dropped_and_devices_flagged():
     assert dropped == (1, 1, 0.2)
 
 
+def test_node_names_that_would_merge_fail():
+    with pytest.raises(vectors.VectorError, match="would both be called a_q_4"):
+        vectors.clean_netlist(".subckt csla16_central A VDD VSS\nC0 a_q[4] a_q_4 1f\n.ends\n")
+
+
 @pytest.mark.parametrize("content", ["", "time v(clk)\n0 0\n1e-9 x\n"])
 def test_missing_or_garbled_wave_file_fails(tmp_path, content):
     path = tmp_path / "waves.txt"

@@ -44,8 +44,8 @@ SPRIG_LIBERTY = "sprig_{corner}.lib"
 CORNERS = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C"}
 
 # transient timing in ns: reset released, inputs set, launching CLK edge. The launch waits for the RESET_B
-# nets inside the block, since one sg13g2_buf_1 drives the RESET_B pins of seven registers and takes about
-# 2 ns to bring them near the supply.
+# nets inside the block, because each is driven by one sg13g2_buf_1 (input34, place55) with six or seven
+# registers on it and reaches 90% of the supply about 2 ns after the port.
 RESET_NS = 0.05
 INPUTS_NS = 0.15
 LAUNCH_NS = 2.3
@@ -306,7 +306,7 @@ def clean_netlist(text, block=BLOCK):
 
     pre_layout=0 is set on every MOS, as signoff does for the cells, because the wiring capacitance is drawn.
     """
-    lines = []
+    lines, names = [], {}
     for line in text.replace("\n+", " ").splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -319,6 +319,9 @@ def clean_netlist(text, block=BLOCK):
         if head.startswith("x") and len(words) > 5 and re.fullmatch(r"sg13_lv_[np]mos", words[5]):
             words.append("pre_layout=0")
         if head in (".subckt", ".ends") or head.startswith(("x", "c", "r")):
+            for word in words[1:]:
+                if names.setdefault(node(word), word) != word and "=" not in word:
+                    raise VectorError(f"nodes {names[node(word)]} and {word} would both be called {node(word)}")
             words = [words[0]] + [node(word) if "=" not in word else word for word in words[1:]]
         lines.append(" ".join(words))
     if not any(re.match(rf"\.subckt {block}\b", line, re.I) for line in lines):
@@ -457,7 +460,28 @@ class Transient:
     result: tuple | None = None
     cpu_s: float = 0.0
     wall_s: float = 0.0
+    ngspice: dict = field(default_factory=dict)
     failure: str = ""
+
+
+# figures of ngspice's rusage report, kept with each run
+RUSAGE = {"setup_s": ("Subckt and Param expansion time", "Netlist parsing time"),
+          "operating_point_s": ("Total analysis time",), "transient_s": ("Transient analysis time",),
+          "iterations": ("Total iterations",), "timepoints": ("Accepted timepoints",),
+          "rejected": ("Rejected timepoints",)}
+
+
+def ngspice_figures(text):
+    """Times and counts from the rusage report; the operating point is the analysis time outside the transient"""
+    found = {key.lower(): float(value) for key, value in re.findall(r"^([A-Z][\w ]+?) (?:\(seconds\) )?= ([0-9.e+-]+)",
+                                                                     text, flags=re.M)}
+    figures = {}
+    for name, keys in RUSAGE.items():
+        if all(key.lower() in found for key in keys):
+            figures[name] = round(sum(found[key.lower()] for key in keys), 2)
+    if "operating_point_s" in figures and "transient_s" in figures:
+        figures["operating_point_s"] = round(figures["operating_point_s"] - figures["transient_s"], 2)
+    return figures
 
 
 def judge(data, bits, resets, columns, want, vdd, period_ns, number, captures=True):
@@ -521,6 +545,7 @@ def simulate(vector, period_ns, netlist, ports, bits, resets, corner, kit_root, 
     try:
         text, columns = deck(vector, period_ns, netlist, ports, bits, resets, corner, kit_root, captures)
         char_run.run_ngspice(Path(folder), text, kit_root, limit_s=1800)
+        outcome.ngspice = ngspice_figures((Path(folder) / "run.log").read_text(errors="replace"))
         data = waves.read(Path(folder) / "waves.txt", columns)
         outcome.delay_ps, outcome.last_bit, outcome.bit_delays_ps, outcome.result = judge(
             data, bits, resets, columns, expected(a, b, ci), corner["vdd"], period_ns, number, captures)
