@@ -260,6 +260,17 @@ def test_missing_or_garbled_wave_file_fails(tmp_path, content):
         waves.read(path, ["v(clk)"])
 
 
+def test_command_without_a_block_fails(tmp_path, capsys):
+    from sprig import cli
+
+    assert cli.main(["vectors", "table1", "--out", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert "Icarus" in error and "extraction" in error and "not run" in error
+    summary = json.loads((tmp_path / "vectors" / "summary.json").read_text())
+    assert summary["failures"]
+    assert "none" in (tmp_path / "vectors" / "table1.csv").read_text()
+
+
 # the clock period
 
 @pytest.mark.parametrize("delays", [[1234.5, 900.0, 1000.0], [900.0, 1000.0, 1234.5]])

@@ -387,9 +387,13 @@ def check_nodes(text, bits, block=BLOCK):
 
 # transistor level
 
-def deck(vector, period_ns, netlist, ports, bits, resets, corner, kit_root, captures=True, options=OPTIONS,
-         largest_step_ns=LARGEST_STEP_NS, block=BLOCK):
-    """The deck of one vector; without captures it stops where the capture edge would come"""
+def deck(vector, period_ns, netlist, ports, bits, resets, corner, kit_root, captures=True, nodeset=None,
+         analysis="tran", options=OPTIONS, largest_step_ns=LARGEST_STEP_NS, block=BLOCK):
+    """The deck of one vector; without captures it stops where the capture edge would come
+
+    The analysis op writes the operating point at time 0 to op.raw, which is the same for every vector
+    because every source starts at 0.
+    """
     number, a, b, ci = vector
     capture = LAUNCH_NS + period_ns
     stop = capture + READ_NS if captures else capture
@@ -400,6 +404,10 @@ def deck(vector, period_ns, netlist, ports, bits, resets, corner, kit_root, capt
         f".param vdd={corner['vdd']}",
         f".include {Path(netlist).resolve()}",
         f".option {options}",
+    ]
+    if nodeset:
+        lines.append(f".include {Path(nodeset).resolve()}")
+    lines += [
         "vsupply VDD 0 {vdd}",
         "vground VSS 0 0",
     ]
@@ -432,10 +440,47 @@ def deck(vector, period_ns, netlist, ports, bits, resets, corner, kit_root, capt
     columns = ["v(CLK)"] + [f"v(xblock.{node(bit.data)})" for bit in bits]
     columns += [f"v(xblock.{node(bit.output)})" for bit in bits]
     columns += [f"v(xblock.{node(net)})" for net in resets]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {STEP_NS}n {stop:.4f}n 0 {largest_step_ns}n",
-              f"wrdata waves.txt {' '.join(columns)}", "rusage all", ".endc", ".end"]
+    if analysis == "op":
+        lines += [".control", "op", "set filetype=ascii", "write op.raw", "rusage all", ".endc", ".end"]
+    else:
+        lines += [".control", "set wr_singlescale", "set wr_vecnames",
+                  f"tran {STEP_NS}n {stop:.4f}n 0 {largest_step_ns}n",
+                  f"wrdata waves.txt {' '.join(columns)}", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n", columns
+
+
+def nodesets(raw_path):
+    """.nodeset lines for the circuit nodes of an ASCII op.raw, leaving out the devices' own nodes"""
+    path = Path(raw_path)
+    try:
+        lines = path.read_text().splitlines()
+        names = lines[lines.index("Variables:") + 1:lines.index("Values:")]
+        values = [line.split()[-1] for line in lines[lines.index("Values:") + 1:] if line.strip()]
+        pairs = [(name.split()[1], float(value)) for name, value in zip(names, values, strict=True)]
+    except OSError:
+        raise VectorError(f"{path}: ngspice wrote no operating point") from None
+    except (ValueError, IndexError):
+        raise VectorError(f"{path}: the operating point cannot be read") from None
+    found = [f".nodeset {name}={value:.6g}" for name, value in pairs
+             if name.startswith("v(") and "#" not in name and name.lower() not in ("v(vdd)", "v(vss)")]
+    if not found:
+        raise VectorError(f"{path}: the operating point holds no node voltage")
+    return "\n".join(found) + "\n"
+
+
+def operating_point(netlist, ports, bits, resets, corner, kit_root, folder):
+    """Operating point at time 0, written as the nodesets of every transient
+
+    The nodesets bring each transient's operating point to a few Newton iterations, where it otherwise needs
+    about 300 in gmin stepping. ngspice releases them before it solves, so the solution is its own.
+    """
+    folder = Path(folder)
+    text, _ = deck(VECTORS[0], LONG_PERIOD_NS, netlist, ports, bits, resets, corner, kit_root, analysis="op",
+                   options=f"noopiter {OPTIONS}")
+    char_run.run_ngspice(folder, text, kit_root, limit_s=600)
+    path = folder / "nodeset.sp"
+    path.write_text(nodesets(folder / "op.raw"))
+    return path
 
 
 def last_crossing(times, value, level, start, stop):
@@ -537,13 +582,14 @@ def judge(data, bits, resets, columns, want, vdd, period_ns, number, captures=Tr
     return delays[last], last, delays, result
 
 
-def simulate(vector, period_ns, netlist, ports, bits, resets, corner, kit_root, folder, captures=True):
+def simulate(vector, period_ns, netlist, ports, bits, resets, corner, kit_root, folder, captures=True,
+             nodeset=None):
     """One vector in its own folder and process; failures are returned in the Transient, not raised"""
     start, cpu_start = time.monotonic(), cpu_seconds()
     number, a, b, ci = vector
     outcome = Transient(number, period_ns)
     try:
-        text, columns = deck(vector, period_ns, netlist, ports, bits, resets, corner, kit_root, captures)
+        text, columns = deck(vector, period_ns, netlist, ports, bits, resets, corner, kit_root, captures, nodeset)
         char_run.run_ngspice(Path(folder), text, kit_root, limit_s=1800)
         outcome.ngspice = ngspice_figures((Path(folder) / "run.log").read_text(errors="replace"))
         data = waves.read(Path(folder) / "waves.txt", columns)
@@ -709,11 +755,12 @@ def typical_corner():
     raise VectorError("the template has no typical corner")
 
 
-def transients(period, netlist, ports, bits, resets, corner, kit_root, folder, jobs, stage, captures=True):
+def transients(period, netlist, ports, bits, resets, corner, kit_root, folder, jobs, stage, captures=True,
+               nodeset=None):
     """The six vectors at one clock period, one process each, at most jobs at once"""
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = [pool.submit(simulate, vector, period, netlist, ports, bits, resets, corner, kit_root,
-                               folder / f"{stage}_vector{vector[0]}", captures) for vector in VECTORS]
+                               folder / f"{stage}_vector{vector[0]}", captures, nodeset) for vector in VECTORS]
         outcomes = []
         for future in futures:
             outcome = future.result()
@@ -784,13 +831,24 @@ def table1(out="build", jobs=3, block=BLOCK):
         except VectorError as error:
             failures.append(f"extraction: {error}")
 
+    # operating point, shared by every transient
+    nodeset = None
+    if ready:
+        with costs.part("ngspice, operating point"):
+            progress("ngspice operating point at time 0, for the nodesets of every vector")
+            try:
+                nodeset = operating_point(netlist, ports, bits, resets, corner, kit_root, folder / "operating_point")
+            except (VectorError, char_run.CharError) as error:
+                failures.append(f"ngspice operating point: {error}")
+                ready = False
+
     # first run at a long period, for the delays
     first = []
     if ready:
         with costs.part("ngspice, first run"):
             progress(f"ngspice first run, {LONG_PERIOD_NS:g} ns from the launch, {jobs} at once")
             first = transients(LONG_PERIOD_NS, netlist, ports, bits, resets, corner, kit_root, folder, jobs,
-                               "first", captures=False)
+                               "first", captures=False, nodeset=nodeset)
     for outcome in first:
         rows[outcome.number]["delay_ps"] = outcome.delay_ps
         rows[outcome.number]["last_bit"] = outcome.last_bit
@@ -816,7 +874,8 @@ def table1(out="build", jobs=3, block=BLOCK):
     if period:
         with costs.part("ngspice, second run"):
             progress(f"ngspice second run at {period:g} ns")
-            second = transients(period, netlist, ports, bits, resets, corner, kit_root, folder, jobs, "second")
+            second = transients(period, netlist, ports, bits, resets, corner, kit_root, folder, jobs, "second",
+                                nodeset=nodeset)
         for outcome in second:
             rows[outcome.number]["ngspice"] = result_text(*outcome.result) if outcome.result else "none"
             summary["vectors"][str(outcome.number)]["second"] = outcome.__dict__
