@@ -419,10 +419,8 @@ def deck(vector, period_ns, netlist, ports, bits, resets, corner, kit_root, capt
     values["CI"] = ci
     for port, value in values.items():
         name = node(port)
-        if value:
-            lines.append(f"vin_{name} {name} 0 pwl(0 0 {INPUTS_NS:.4f}n 0 {INPUTS_NS + RAMP_NS:.4f}n {{vdd}})")
-        else:
-            lines.append(f"vin_{name} {name} 0 0")
+        lines.append(f"vin_{name} {name} 0 pwl(0 0 {INPUTS_NS:.4f}n 0 {INPUTS_NS + RAMP_NS:.4f}n "
+                     f"{'{vdd}' if value else 0})")
 
     # launch and capture
     fall = LAUNCH_NS + period_ns / 2
@@ -503,8 +501,9 @@ class Transient:
     last_bit: str = ""
     bit_delays_ps: dict = field(default_factory=dict)
     result: tuple | None = None
-    cpu_s: float = 0.0
-    wall_s: float = 0.0
+    # of the whole session, which the vectors of one process share
+    session_cpu_s: float = 0.0
+    session_wall_s: float = 0.0
     ngspice: dict = field(default_factory=dict)
     failure: str = ""
 
@@ -582,24 +581,69 @@ def judge(data, bits, resets, columns, want, vdd, period_ns, number, captures=Tr
     return delays[last], last, delays, result
 
 
-def simulate(vector, period_ns, netlist, ports, bits, resets, corner, kit_root, folder, captures=True,
+def session_deck(group, period_ns, netlist, ports, bits, resets, corner, kit_root, captures=True, nodeset=None):
+    """One deck for several vectors in turn, which alters the input sources between transients
+
+    The vectors share one ngspice session, because reading the netlist and expanding the kit's device
+    subcircuits costs about 12 s of CPU time in each session.
+    """
+    text, columns = deck(group[0], period_ns, netlist, ports, bits, resets, corner, kit_root, captures, nodeset)
+    head = text[:text.index(".control")]
+    tran = next(line for line in text.splitlines() if line.startswith("tran "))
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, (number, a, b, ci) in enumerate(group):
+        if index:
+            values = {f"A[{bit}]": a >> bit & 1 for bit in range(WIDTH)}
+            values |= {f"B[{bit}]": b >> bit & 1 for bit in range(WIDTH)}
+            values["CI"] = ci
+            for port, value in values.items():
+                lines.append(f"alter @vin_{node(port).lower()}[pwl] = [ 0 0 {INPUTS_NS * 1e-9:.4e} 0 "
+                             f"{(INPUTS_NS + RAMP_NS) * 1e-9:.4e} {corner['vdd'] * value:g} ]")
+        lines += [tran, f"wrdata waves_{number}.txt {' '.join(columns)}", f"echo transient_done = {number}",
+                  "rusage totiter", "destroy all"]
+    lines += ["rusage all", ".endc", ".end"]
+    return head + "\n".join(lines) + "\n", columns
+
+
+def simulate(group, period_ns, netlist, ports, bits, resets, corner, kit_root, folder, captures=True,
              nodeset=None):
-    """One vector in its own folder and process; failures are returned in the Transient, not raised"""
+    """Several vectors in one folder, session and process; failures are returned in the Transients, not raised"""
     start, cpu_start = time.monotonic(), cpu_seconds()
-    number, a, b, ci = vector
-    outcome = Transient(number, period_ns)
+    outcomes = [Transient(number, period_ns) for number, *_ in group]
     try:
-        text, columns = deck(vector, period_ns, netlist, ports, bits, resets, corner, kit_root, captures, nodeset)
-        char_run.run_ngspice(Path(folder), text, kit_root, limit_s=1800)
-        outcome.ngspice = ngspice_figures((Path(folder) / "run.log").read_text(errors="replace"))
-        data = waves.read(Path(folder) / "waves.txt", columns)
-        outcome.delay_ps, outcome.last_bit, outcome.bit_delays_ps, outcome.result = judge(
-            data, bits, resets, columns, expected(a, b, ci), corner["vdd"], period_ns, number, captures)
-    except (VectorError, char_run.CharError, waves.WaveError) as error:
-        outcome.failure = str(error)
-    outcome.cpu_s = round(cpu_seconds() - cpu_start, 2)
-    outcome.wall_s = round(time.monotonic() - start, 2)
-    return outcome
+        text, columns = session_deck(group, period_ns, netlist, ports, bits, resets, corner, kit_root, captures,
+                                     nodeset)
+        char_run.run_ngspice(Path(folder), text, kit_root, limit_s=3600)
+        log = (Path(folder) / "run.log").read_text(errors="replace")
+        figures = ngspice_figures(log)
+        ended = [int(number) for number in re.findall(r"^transient_done = (\d+)", log, flags=re.M)]
+        if ended != [number for number, *_ in group]:
+            raise VectorError(f"{Path(folder) / 'run.log'}: {len(ended)} of {len(group)} transients ended")
+
+        # iterations of each transient, from the running total after each
+        totals = [int(value) for value in re.findall(r"^Total iterations = (\d+)", log, flags=re.M)][:len(group)]
+        steps = [later - earlier for earlier, later in zip([0] + totals, totals)]
+    except (VectorError, char_run.CharError) as error:
+        for outcome in outcomes:
+            outcome.failure = str(error)
+        steps, figures = [0] * len(group), {}
+
+    # judge each vector from its own waveforms
+    for outcome, vector, step in zip(outcomes, group, steps):
+        number, a, b, ci = vector
+        outcome.ngspice = {"session": [other[0] for other in group], "iterations_of_vector": step} | figures
+        if outcome.failure:
+            continue
+        try:
+            data = waves.read(Path(folder) / f"waves_{number}.txt", columns)
+            outcome.delay_ps, outcome.last_bit, outcome.bit_delays_ps, outcome.result = judge(
+                data, bits, resets, columns, expected(a, b, ci), corner["vdd"], period_ns, number, captures)
+        except (VectorError, waves.WaveError) as error:
+            outcome.failure = str(error)
+    cpu, wall = cpu_seconds() - cpu_start, time.monotonic() - start
+    for outcome in outcomes:
+        outcome.session_cpu_s, outcome.session_wall_s = round(cpu, 2), round(wall, 2)
+    return outcomes
 
 
 def period_ns(delays_ps, setup_ns):
@@ -757,20 +801,24 @@ def typical_corner():
 
 def transients(period, netlist, ports, bits, resets, corner, kit_root, folder, jobs, stage, captures=True,
                nodeset=None):
-    """The six vectors at one clock period, one process each, at most jobs at once"""
-    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = [pool.submit(simulate, vector, period, netlist, ports, bits, resets, corner, kit_root,
-                               folder / f"{stage}_vector{vector[0]}", captures, nodeset) for vector in VECTORS]
-        outcomes = []
-        for future in futures:
-            outcome = future.result()
-            if outcome.failure:
-                progress(f"{stage} run, vector {outcome.number}: FAILED, {outcome.failure}")
-            else:
-                captured = f"{result_text(*outcome.result)}, " if outcome.result else ""
-                progress(f"{stage} run, vector {outcome.number}: {captured}last bit {outcome.last_bit} at "
-                         f"{outcome.delay_ps:.1f} ps, {outcome.cpu_s / 60:.2f} core-minutes")
-            outcomes.append(outcome)
+    """The six vectors at one clock period in jobs processes, each running its share of them in one session"""
+    sessions = max(1, min(jobs, len(VECTORS)))
+    groups = [VECTORS[index::sessions] for index in range(sessions)]
+    with ProcessPoolExecutor(max_workers=sessions) as pool:
+        futures = [pool.submit(simulate, group, period, netlist, ports, bits, resets, corner, kit_root,
+                               folder / f"{stage}_vectors{''.join(str(number) for number, *_ in group)}",
+                               captures, nodeset) for group in groups]
+        outcomes = [outcome for future in futures for outcome in future.result()]
+    outcomes.sort(key=lambda outcome: outcome.number)
+    for outcome in outcomes:
+        cost = (f"session of vectors {', '.join(map(str, outcome.ngspice['session']))}: "
+                f"{outcome.session_cpu_s / 60:.2f} core-minutes")
+        if outcome.failure:
+            progress(f"{stage} run, vector {outcome.number}: FAILED, {outcome.failure}")
+        else:
+            captured = f"{result_text(*outcome.result)}, " if outcome.result else ""
+            progress(f"{stage} run, vector {outcome.number}: {captured}last bit {outcome.last_bit} at "
+                     f"{outcome.delay_ps:.1f} ps, {cost}")
     return outcomes
 
 

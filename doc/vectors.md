@@ -49,8 +49,17 @@ assignment to `carry_out`.
 
 ## Transistor level
 
-Each vector is a deck of its own in `build/vectors/STAGE_vectorN/`, run by ngspice on one thread with the
-kit's `mos_tt` section at 1.20 V and 25 C. The six decks of a stage run in three processes at once.
+The transients run in ngspice on one thread with the kit's `mos_tt` section at 1.20 V and 25 C. Each stage
+runs the six vectors in three processes at once (`--jobs`), and each process runs its two vectors in one
+session, which alters the input sources between the transients. The folder of a session is
+`build/vectors/STAGE_vectorsNM/`, for example `first_vectors14` for vectors 1 and 4. Reading the netlist and
+expanding the kit's device subcircuits takes about 12 s of CPU time in each session, so the sessions save
+that once for every second vector.
+
+Every source is at 0 at time 0, so every transient starts from the same operating point. The command solves
+it once in `build/vectors/operating_point/` and gives it to every transient as `.nodeset` lines, which
+ngspice releases before it solves. The operating point of each transient then takes a few Newton iterations
+instead of about 300 with gmin stepping, and on vector 3 the carry delay came out the same to 0.01 ps.
 
 | Time (ns) | Event |
 |---|---|
@@ -97,7 +106,7 @@ every vector, the summary also gives the ratio for the CO delay of each vector.
 |---|---|
 | build/vectors/table1.csv | each vector with its expected, Icarus and ngspice {CO, S}, its first-run delay in ps and its last bit |
 | build/vectors/summary.json | the delays of every bit, the period and its terms, the OpenSTA comparison, the cost of every part and run, and the failures |
-| build/vectors/STAGE_vectorN/ | the deck, log and waveforms of each transient |
+| build/vectors/STAGE_vectorsNM/ | the deck and log of a session, and the waveforms of each of its vectors |
 
 The command prints the core-minutes of every part and run. A core-minute is 60 s of CPU time of the command
 and of every process it waited for.
