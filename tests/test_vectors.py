@@ -14,6 +14,7 @@ from sprig.char import run as char_run
 from sprig.char import waves
 
 VDD = 1.2
+CORNER = {"name": "typ_1p20V_25C", "process": "tt", "vdd": VDD, "temp": 25}
 PERIOD_NS = 3.0
 BITS = [vectors.Bit(f"S[{index}]", f"sum[{index}]", f"q{index}") for index in range(16)]
 BITS.append(vectors.Bit("CO", "c5", "co"))
@@ -122,6 +123,20 @@ def test_kit_inverter_delay_is_near_its_liberty(tmp_path):
         print(f"sg13g2_inv_1 cell_{name}: ngspice {measured[name]:.1f} ps, Liberty {liberty_ps:.1f} ps")
         assert measured[name] == pytest.approx(liberty_ps, rel=0.15), (name, measured, liberty_ps)
     assert measured["rise"] != pytest.approx(measured["fall"], rel=0.05)
+
+
+def test_session_deck_alters_every_input_for_its_second_vector():
+    group = [vectors.VECTORS[0], vectors.VECTORS[3]]
+    ports = ["A_0", "CLK", "CO", "RESET_B", "S_0", "VDD", "VSS"]
+    text, columns = vectors.session_deck(group, 3.0, "block.spice", ports, BITS, RESETS, CORNER, "/kit", False)
+    alters = [line for line in text.splitlines() if line.startswith("alter ")]
+    assert len(alters) == 33
+    assert "alter @vin_b_11[pwl] = [ 0 0 1.5000e-10 0 1.7000e-10 1.2 ]" in alters
+    assert "alter @vin_ci[pwl] = [ 0 0 1.5000e-10 0 1.7000e-10 0 ]" in alters
+    control = text[text.index(".control"):]
+    assert control.index("waves_1.txt") < control.index("alter ") < control.index("waves_4.txt")
+    assert "vin_CI CI 0 pwl(0 0 0.1500n 0 0.1700n {vdd})" in text
+    assert columns[0] == "v(CLK)" and len(columns) == 1 + 2 * len(BITS) + len(RESETS)
 
 
 # failures

@@ -68,7 +68,7 @@ instead of about 300 with gmin stepping, and on vector 3 the carry delay came ou
 | 0.15 | the inputs that are 1 in the vector rise in 20 ps |
 | 2.30 | CLK rises in 20 ps and launches |
 | 2.30 + period | CLK rises again and captures |
-| 3.30 + period | end of the run, where Q of every capture register is read |
+| 3.10 + period | end of the run, where Q of every capture register is read |
 
 The launch waits for the RESET_B nets inside the block. Each of them is driven by one sg13g2_buf_1
 (input34 and place55) with six or seven registers on it, and reaches 90% of the supply about 2 ns after the
@@ -88,8 +88,9 @@ is then the worst delay of the six plus the largest setup value of any D pin of 
 {CO, S} of every vector, each Q within 20% of the supply of 0 or 1 at the end of the run.
 
 The transient keeps the characterisation's reltol of 1e-4 and chgtol of 1e-15 with trapezoidal integration
-and KLU. It leaves trtol at the ngspice default of 7 and allows steps of up to 50 ps. On vector 3, this
-moved the carry delay by 0.1 ps against trtol = 1 with steps of at most 10 ps, at 57% of the CPU time.
+and KLU. It leaves trtol at the ngspice default of 7 and allows steps of up to 100 ps. On vector 3, trtol 7
+with steps of at most 50 ps moved the carry delay by 0.1 ps against trtol 1 with steps of at most 10 ps, at
+57% of the CPU time.
 
 ## OpenSTA
 
@@ -108,5 +109,5 @@ every vector, the summary also gives the ratio for the CO delay of each vector.
 | build/vectors/summary.json | the delays of every bit, the period and its terms, the OpenSTA comparison, the cost of every part and run, and the failures |
 | build/vectors/STAGE_vectorsNM/ | the deck and log of a session, and the waveforms of each of its vectors |
 
-The command prints the core-minutes of every part and run. A core-minute is 60 s of CPU time of the command
+The command prints the core-minutes of every part and session. A core-minute is 60 s of CPU time of the command
 and of every process it waited for.
