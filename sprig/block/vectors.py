@@ -471,7 +471,7 @@ def operating_point(netlist, ports, bits, resets, corner, kit_root, folder):
     """Operating point at time 0, written as the nodesets of every transient
 
     The nodesets bring each transient's operating point to a few Newton iterations, where it otherwise needs
-    about 300 in gmin stepping. ngspice releases them before it solves, so the solution is its own.
+    about 300, most of them in gmin stepping. ngspice releases them before its last solution.
     """
     folder = Path(folder)
     text, _ = deck(VECTORS[0], LONG_PERIOD_NS, netlist, ports, bits, resets, corner, kit_root, analysis="op",
@@ -586,7 +586,7 @@ def session_deck(group, period_ns, netlist, ports, bits, resets, corner, kit_roo
     """One deck for several vectors in turn, which alters the input sources between transients
 
     The vectors share one ngspice session, because reading the netlist and expanding the kit's device
-    subcircuits costs about 12 s of CPU time in each session.
+    subcircuits costs 9 to 14 s of CPU time in each session.
     """
     text, columns = deck(group[0], period_ns, netlist, ports, bits, resets, corner, kit_root, captures, nodeset)
     head = text[:text.index(".control")]

@@ -53,13 +53,14 @@ The transients run in ngspice on one thread with the kit's `mos_tt` section at 1
 runs the six vectors in three processes at once (`--jobs`), and each process runs its two vectors in one
 session, which alters the input sources between the transients. The folder of a session is
 `build/vectors/STAGE_vectorsNM/`, for example `first_vectors14` for vectors 1 and 4. Reading the netlist and
-expanding the kit's device subcircuits takes about 12 s of CPU time in each session, so the sessions save
+expanding the kit's device subcircuits takes 9 to 14 s of CPU time in each session, so the sessions save
 that once for every second vector.
 
 Every source is at 0 at time 0, so every transient starts from the same operating point. The command solves
 it once in `build/vectors/operating_point/` and gives it to every transient as `.nodeset` lines, which
 ngspice releases before it solves. The operating point of each transient then takes a few Newton iterations
-instead of about 300 with gmin stepping, and on vector 3 the carry delay came out the same to 0.01 ps.
+instead of about 300, most of them in gmin stepping, and on vector 3 the carry delay came out the same to
+0.01 ps.
 
 | Time (ns) | Event |
 |---|---|
@@ -111,3 +112,37 @@ every vector, the summary also gives the ratio for the CO delay of each vector.
 
 The command prints the core-minutes of every part and session. A core-minute is 60 s of CPU time of the command
 and of every process it waited for.
+
+## Recorded run
+
+On 2026-12-21, at commit f26ede0, `make vectors` passed on 3 cores in 313 s wall and 12.48 core-minutes. Other
+ngspice jobs kept the rest of the machine busy, which adds to the CPU time of each run.
+
+| No | {CO, S}, Icarus and ngspice | Delay (ps) | Last bit |
+|---|---|---|---|
+| 1 | 1 0000 | 824.5 | CO |
+| 2 | 1 0000 | 2543.6 | CO |
+| 3 | 1 0000 | 824.5 | CO |
+| 4 | 1 07FF | 1797.3 | S[7] |
+| 5 | 1 07FF | 1561.5 | CO |
+| 6 | 0 F800 | 1098.9 | S[14] |
+
+The clock period was 3.2 ns, from 2543.6 ps in vector 2 and the setup of 626.7 ps. The largest setup value
+of the D pins lies at the slowest data transition of the table (2.5 ns) and the sharpest clock, so the period
+holds a wide margin.
+
+| Part | Core-minutes |
+|---|---|
+| Icarus | 0.003 |
+| Magic extraction | 1.00 |
+| ngspice operating point | 0.35 |
+| ngspice first run, six vectors | 5.08 |
+| ngspice second run, six vectors | 6.03 |
+| OpenSTA | 0.008 |
+
+OpenSTA gave 1974.9 ps for the worst path, which starts at a_reg0/Q0 falling, passes xnx0, dca0, dca1 and
+cmux0, and then runs through the S pins of cmux1 to cmux4 and their buffers. Against the 824.5 ps of CO in
+vector 3 the ratio is 0.417. In vector 3 the carry does not take that path. Every bit has A = 1, so each
+sp_dca_1 raises both of its carries through A while X is still 0, and cmux4 passes the rising co1[15] on its
+A0 input before c4 rises. In vector 2 the carry does ripple from c1 to c5 through the stage multiplexers, and
+CO rises 2543.6 ps after the clock, 1.288 times OpenSTA's worst path. That is above 1.25.
