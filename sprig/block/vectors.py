@@ -54,7 +54,7 @@ RELEASED = 0.9
 RAMP_NS = 0.02
 # first run, which ends where its capture edge would come, late enough for any sum to settle
 LONG_PERIOD_NS = 3.0
-# time after the capture edge at which Q is read; the clock tree and clock-to-Q of s_reg3 take 0.6 ns
+# time after the capture edge at which Q is read; the clock tree and clock-to-Q of s_reg3 take about 0.6 ns
 READ_NS = 0.8
 # Keep the characterisation's reltol and chgtol but leave trtol at its default of 7 and allow 100 ps steps.
 # On vector 3, trtol 7 with 50 ps steps moved the CO delay by 0.1 ps against trtol 1 with 10 ps steps, at
