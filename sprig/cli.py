@@ -389,7 +389,8 @@ def main(argv=None):
 
     vectors_parser = commands.add_parser("vectors", help="vectors on the routed adder in Icarus and ngspice")
     vectors_parser.add_argument("table", choices=["table1"], help="vector set (table1: the six of Table 1)")
-    vectors_parser.add_argument("--out", default="build", help="build folder that holds block/ and gds/ (default build)")
+    vectors_parser.add_argument("--out", default="build",
+                                help="build folder that holds block/, gds/ and lib/ (default build)")
     vectors_parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once (default 3)")
     vectors_parser.set_defaults(run=command_vectors)
 
