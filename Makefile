@@ -79,11 +79,15 @@ signoff: views block
 		$(SPRIG) signoff-times build/signoff/$$(basename $$config .toml) || exit 1; \
 	done
 
+# Table 1 vectors on the routed block in Icarus and ngspice, and the last stage against OpenSTA
+vectors: block
+	@$(STEP) vectors $(SPRIG) vectors table1
+
 pending:
 	@echo "[make] open items in signoff/pending:"
 	@grep -v -E '^\s*(#|$$)' signoff/pending || echo "[make] none"
 
-check: views block test signoff pending
+check: views block vectors test signoff pending
 
 clean:
 	rm -rf build

@@ -12,6 +12,7 @@ from pathlib import Path
 from sprig import KIT, ROOT, abutment, bench, build, draw, logic, pcells, pins, signofftimes, template
 from sprig.block import flow as block_flow
 from sprig.block import rtl
+from sprig.block.vectors import VectorError
 from sprig.char import liberty as liberty_writer
 from sprig.char import run as char_run
 from sprig.char import sequential as char_sequential
@@ -331,6 +332,17 @@ def command_signoff_times(args):
             print(signofftimes.table(folder), end="")
 
 
+def command_vectors(args):
+    from sprig.block import vectors
+
+    failures = vectors.table1(args.out, args.jobs)
+    for failure in failures:
+        print(f"sprig: {failure}", file=sys.stderr)
+    if failures:
+        raise VectorError(f"Table 1 vectors: {len(failures)} failures")
+    print("[vectors] every vector passed in both models")
+
+
 def add_cells(parser):
     parser.add_argument("names", nargs="*", metavar="NAME")
     parser.add_argument("--all", action="store_true", help="every cell of the library")
@@ -405,6 +417,13 @@ def main(argv=None):
     block.add_argument("--cores", type=int, default=2, help="cores for OpenROAD (default 2)")
     block.set_defaults(run=command_block)
 
+    vectors_parser = commands.add_parser("vectors", help="vectors on the routed adder in Icarus and ngspice")
+    vectors_parser.add_argument("table", choices=["table1"], help="vector set (table1: the six of Table 1)")
+    vectors_parser.add_argument("--out", default="build",
+                                help="build folder that holds block/, gds/ and lib/ (default build)")
+    vectors_parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once (default 3)")
+    vectors_parser.set_defaults(run=command_vectors)
+
     args = parser.parse_args(argv)
     if args.kit != KIT:
         print(f"sprig: kit {args.kit!r} is not supported; SPRIG cells are drawn for {KIT} only", file=sys.stderr)
@@ -415,7 +434,7 @@ def main(argv=None):
             cdl.SchematicError, pins.PinError, logic.LogicError, char_run.CharError, DeckError, WaveError,
             liberty_writer.LibertyError, library.ViewError, verilog.DelayError, CompareError, BisectError,
             bench.BenchError, signofftimes.TimesError, abutment.AbutmentError, rtl.RtlError,
-            block_flow.BlockError, ValueError) as error:
+            block_flow.BlockError, VectorError, ValueError) as error:
         print(f"sprig: {error}", file=sys.stderr)
         return 1
     return 0
