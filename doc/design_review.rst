@@ -48,7 +48,8 @@ Where ``signoff`` itself misjudges a figure, a check of the project's own covers
        A project check fails when OpenSTA's last-stage path differs from ngspice by more than 25%, and while the gap stands it is a listed miss with its ratio.
        The work on sp_dca_1 studies restoring stages in the chain.
      - The chain study of sp_dca_1 (bench chain_sp_dca_1 with benches/chain_sta.py), whose rows dca_chain_sta_rise and dca_chain_sta_fall hold ngspice over OpenSTA to 1.25 and are listed misses at 1.86 and 1.64.
-       The check of the block's last-stage path comes with the csla16 block flow and the transistor run of ``sprig vectors`` (not built yet).
+       ``sprig vectors table1`` compares the ngspice delay of the rising carry of vector 2 in csla16_central with OpenSTA's arrival on the same path through the last stage, and fails where a ratio above 1.25 has no row in ``signoff/pending``; it reads 1.358 (2543.6 against 1873.6 ps at typ), which is row brief:check:sta_against_ngspice.
+       The check of csla16's own last stage comes with csla16.
    * - R4 Characterisation and CI over budget
      - sp_dfrbp4_1 needs 1,227 to 4,107 transients for one corner at about 2 s each, which is 41 to 137 minutes against the 12 minutes first budgeted.
        The first per-cell figures added up to 156 core-minutes of characterisation, or 78 minutes on a 2-core machine.

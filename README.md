@@ -44,6 +44,7 @@ The first of them creates the Python environment `build/venv` from `pyproject.to
 | Kit comparison | `sprig compare NAME KITCELL` | compare/NAME_KITCELL_CORNER/table.md |
 | Adder RTL | `sprig rtl csla16_central` | rtl/csla16_central.v |
 | Routed block | `sprig block csla16_central` | block/csla16_central/ |
+| Table 1 vectors | `sprig vectors table1` | vectors/ |
 
 `make corners` characterises the cells at the kit's four other corners (fast_1p32V_m40C, typ_1p50V_25C,
 slow_1p35V_125C and fast_1p65V_m40C) and writes their Liberty to `build/lib/sprig_CORNER.lib`. It runs outside
@@ -214,6 +215,32 @@ sp_dca_1 carry at both corners. It writes these files to `build/block/csla16_cen
 | power_typ.rpt, power_slow.rpt | OpenSTA's power with its default activity, not a simulated workload |
 | orfs/ | the flow's own logs, reports and results |
 
+### Vectors
+
+`sprig vectors table1` (`make vectors`) runs the six vectors of Table 1 of the dual carry adder paper on the
+routed csla16_central, at gate level in Icarus Verilog and on the block as extracted by Magic in ngspice at the
+typical corner, and sets the clock period from the ngspice delays. The vector guide in `doc/` describes the
+runs and gives a recorded one.
+
+### Recorded block
+
+`make block` and `make vectors` on 2026-12-21, at commits 13a1533 and 4cfa107 (the block's sources are the
+same in both), gave these figures.
+
+| Figure | Value |
+|---|---|
+| Core | 100.8 by 94.5 um, 9525.6 um2 |
+| Cells | 145 without fill (87 of the RTL, 52 port buffers, 3 clock buffers, 1 sg13g2_inv_2, 2 ties), 1650 with fill |
+| Cell area | 4185.8 um2 without fill, 44% of the core |
+| Worst setup path, OpenSTA | 1.970 ns at typ and 3.240 ns at slow from the CLK port to carry_reg D1 |
+| Setup and hold slack at the SDC's 5 ns | 3.080 and 0.340 ns at typ, 1.820 and 0.231 ns at slow |
+| Flow | 118 s wall and 2.50 core-minutes on 2 cores, synthesis to merged GDS and reports |
+| Vectors, ngspice | every sum right in both models, worst delay 2543.6 ps (vector 2), period 3.2 ns |
+| OpenSTA against ngspice | 1.358 on the carry of vector 2, above 1.25 and listed |
+
+The SDC's 5 ns clock only guides the flow. The block's period is the one that `sprig vectors` takes from
+ngspice.
+
 ## Sign-off
 
 The library is signed off by `signoff`, a tool the project needs and does not contain. `make check` runs
@@ -296,11 +323,13 @@ characterisation took 64.2 core-minutes (50.4 of them for sp_dfrbp4_1), the test
 
 | Path | Contents |
 |---|---|
-| sprig/ | the Python package: command line, template reader, drawing kit, PCells, view writers, characteriser, kit comparison, entry check, abutment check |
+| sprig/ | the Python package: command line, template reader, drawing kit, PCells, view writers, characteriser, kit comparison, entry check, abutment check, adder RTL, block flow and vectors |
 | tech/template.toml | row template numbers and corners |
 | cells/ | schematics (NAME.spice) and datasheets (NAME.md) |
 | benches/ | ngspice decks that `signoff` runs at both corners on the extracted netlists |
 | lib/, lef/, verilog/ | committed library views, written by `sprig views` and copied by `make commit-views` |
+| rtl/ | csla16_central.v, written by `sprig rtl` |
+| flow/ | the ORFS configuration and SDC of csla16_central, tracks, dont_touch and report scripts |
 | signoff/ | configurations, locked limits, pending list |
 | tests/ | pytest tests, tests/cases (own inputs), tests/fixtures (taken from elsewhere) |
 | doc/ | design review table, characterisation cost guide, CI guide with the measured times |
