@@ -27,7 +27,7 @@ You need the ihp-sg13g2 PDK under `$PDK_ROOT`, Python 3.11 as `python3.11`, KLay
 and the sign-off command `signoff`. Two commands build and check the library in a fresh clone:
 
     make          # the cells, their extracted netlists, Liberty at two corners and the library views
-    make check    # the same, then csla16_central, the project's tests and every signoff configuration
+    make check    # the same, then csla16_central and its vectors, the project's tests and every signoff configuration
 
 The first of them creates the Python environment `build/venv` from `pyproject.toml` and installs the package
 `sprig` in it. Both commands make it again when `pyproject.toml` is newer, and every Python step runs in it.
