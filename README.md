@@ -230,7 +230,7 @@ same in both), gave these figures.
 | Figure | Value |
 |---|---|
 | Core | 100.8 by 94.5 um, 9525.6 um2 |
-| Cells | 145 without fill (87 of the RTL, 52 port buffers, 3 clock buffers, 1 sg13g2_inv_2, 2 ties), 1650 with fill |
+| Cells | 145 without fill (87 of the RTL, 52 port buffers, 3 clock buffers, 1 sg13g2_inv_2 that balances the clock tree, 2 ties), 1650 with fill |
 | Cell area | 4185.8 um2 without fill, 44% of the core |
 | Worst setup path, OpenSTA | 1.970 ns at typ and 3.240 ns at slow from the CLK port to carry_reg D1 |
 | Setup and hold slack at the SDC's 5 ns | 3.080 and 0.340 ns at typ, 1.820 and 0.231 ns at slow |
@@ -314,10 +314,10 @@ characterisation against its share (see the characterisation cost guide in `doc/
 met is a row of `signoff/pending` with its measured figure.
 
 The CI guide in `doc/` gives the measured time of every step, sign-off check and planted fault. On 2 cores,
-in the run of 2026-12-20 at commit 5cf7484, `.ci/run` passed in 6352 s and 179.85 core-minutes:
-characterisation took 64.2 core-minutes (50.4 of them for sp_dfrbp4_1), the tests 3.5, `signoff/central.toml`
-8.6 and `signoff/central-dfrbp4.toml` 100.8. CI is therefore over its budget of 100 core-minutes and
-60 minutes (rows brief:budget:ci and brief:budget:signoff).
+in the run of 2026-12-21 at commit a938c23, `.ci/run` passed in 6127 s and 176.81 core-minutes:
+characterisation took 61.3 core-minutes (47.8 of them for sp_dfrbp4_1), csla16_central 3.0, its vectors 17.2,
+the tests 3.6, `signoff/central.toml` 86.5 and `signoff/central-dca.toml` 4.2. CI is therefore over its budget
+of 100 core-minutes and 60 minutes (rows brief:budget:ci, brief:budget:signoff and brief:budget:vectors).
 
 ## Repository
 

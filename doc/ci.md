@@ -64,51 +64,55 @@ add up to the run's.
 
 ### The CI run on 2 cores
 
-`.ci/run` ran on a clean clone of commit 5cf7484 on 2026-12-20, held to 2 cores (`taskset -c 0,1`) with an
-empty HOME, while a second clean clone ran on the other 6 cores. It passed in 6352 s and 179.85 core-minutes,
-and both sign-off runs ended SIGNOFF OPEN with every planted fault caught (six of six and two of two).
+`.ci/run` ran on a clean clone of commit a938c23 on 2026-12-21, held to 2 cores (`taskset -c 4,5`) with an
+empty HOME, while a second clean clone ran on 4 other cores. It passed in 6127 s and 176.81 core-minutes.
+signoff/central.toml ended SIGNOFF OPEN with only the spec check open (the rows dca_chain_sta_rise and
+dca_chain_sta_fall), and signoff/central-dca.toml ended SIGNOFF OPEN with its tool rows. Every planted fault
+was caught, two of two and six of six.
 
 | Step | Wall (s) | Core-minutes |
 |---|---|---|
-| Debian packages and the Python environment | 52 | not timed |
-| Cells, extraction and library views | 18 | 0.3 |
-| Characterisation of the four cells at two corners | 1950 | 64.2 |
-| Abutment across configurations (`make abut`) | 98 | 1.6 |
-| The project's tests (350 passed, 1 listed miss) | 222 | 3.5 |
-| signoff/central.toml | 284 | 8.6 |
-| signoff/central-dfrbp4.toml | 3728 | 100.8 |
+| Cells, extraction and library views | 13 | 0.2 |
+| Characterisation of the four cells at two corners | 1878 | 61.3 |
+| csla16_central, synthesis to merged GDS and reports | 144 | 3.0 |
+| Table 1 vectors, Icarus and ngspice | 586 | 17.2 |
+| The project's tests (423 passed, 1 listed miss) | 216 | 3.6 |
+| signoff/central.toml | 3103 | 86.5 |
+| signoff/central-dca.toml | 135 | 4.2 |
 
-Characterisation took 0.82 and 0.77 core-minutes for sp_tgmux2_1 (typical and slow), 1.86 and 1.79 for
-sp_xnx2_1, 4.37 and 4.17 for sp_dca_1, and 25.41 and 24.98 for sp_dfrbp4_1.
+Characterisation took 0.80 and 0.76 core-minutes for sp_tgmux2_1 (typical and slow), 1.80 and 1.75 for
+sp_xnx2_1, 4.23 and 4.13 for sp_dca_1, and 24.38 and 23.41 for sp_dfrbp4_1.
 
 Wall time of each check and planted fault in the same run:
 
-| Check | central (s) | central-dfrbp4 (s) |
+| Check | central (s) | central-dca (s) |
 |---|---|---|
-| arcs | 194 | 1670 |
-| spec | 165 | 1029 |
-| logic | 142 | 1534 |
-| abutment | 85 | 1050 |
-| drc | 44 | 1203 |
-| pex, lvs, liberty, rebuilt, lef, original, lock | 19 | 14 |
-| faults | 89 | 2056 |
+| arcs | 1412 | 74 |
+| spec | 1207 | 0 |
+| logic | 626 | 41 |
+| routed | 132 | no block |
+| drc | 109 | 60 |
+| abutment | 101 | 74 |
+| pex, lvs, liberty, rebuilt, lef, original, lock | 33 | 4 |
+| faults | 1689 | 59 |
 
 | Fault | Configuration | Wall (s) |
 |---|---|---|
-| dfrbp4_clkq_halved | central-dfrbp4 | 2053 |
-| dfrbp4_d0_d2_swap | central-dfrbp4 | 926 |
-| dca_co1_swap, dca_a_ci1_swap, dca_s1_swap, dca_s2_swap, dca_co2_swap | central | 26 to 29 each |
-| dca_xn_cut | central | 10 |
+| dfrbp4_clkq_halved | central | 1686 |
+| dfrbp4_d0_d2_swap | central | 697 |
+| dca_a_ci1_swap, dca_co1_swap, dca_co2_swap, dca_s1_swap, dca_s2_swap | central-dca | 17 to 18 each |
+| dca_xn_cut | central-dca | 7 |
 
-On 2 cores the checks of central-dfrbp4 share the cores, so each one's wall time is about twice what it would
-be alone. The two faults then run at the same time with one job each, and the halved clock-to-Q keeps one core
-busy for 2053 s.
+The clone on 4 cores (`taskset -c 0-3`) passed in 4265 s and 183.55 core-minutes. There signoff/central.toml
+took 1853 s and 93.4 core-minutes, with the halved clock-to-Q in 889 s, and the vectors 17.5 core-minutes.
+The same work varies by up to a third in CPU time between runs on this machine, depending on what runs beside
+it.
 
-The clone on 6 cores (`taskset -c 2-7`) passed in 3577 s and 179.87 core-minutes. There the faults of
-central-dfrbp4 ran with three jobs each, the halved clock-to-Q in 893 s, and the configuration took 1576 s and
-103.3 core-minutes.
+### Core-minutes by check before csla16_central
 
-### Core-minutes by check
+The figures below come from the two configurations that judged the central cells before csla16_central, when
+sp_dfrbp4_1 sat in a configuration of its own (central-dfrbp4) with its two faults. Its checks and faults are
+the same in signoff/central.toml now, and the three combinational cells add about 8 core-minutes there.
 
 Each check was run alone, `signoff run CONFIG --only CHECK -j 2` on 2 cores (`taskset`), on commit 8791276,
 whose configurations and build are those of 5cf7484, and timed with `/usr/bin/time`. A run of
@@ -148,7 +152,8 @@ and 15.4 in the run above.
 
 ## The project's tests
 
-The tests take 193 to 222 s on one core in CI. The slowest are cross-checks that simulate sp_dfrbp4_1 against runs
+The tests take 189 to 216 s on one core in CI (the two clean-clone runs of a938c23), 423 of them with one
+listed miss. The slowest are cross-checks that simulate sp_dfrbp4_1 against runs
 of another form.
 
 | Test | Time (s) |
