@@ -78,7 +78,7 @@ crossing or an output that has not settled stops the command, and nothing is wri
 | Grid | the kit's 7 input slews (0.0186 to 2.5074 ns) by 7 loads (0.001 to 0.3 pF) |
 | Driver | a straight ramp, whose 20 to 80% time is the table's input slew |
 | Side inputs | each table holds the slowest side state that its `when` allows at every entry |
-| Pin capacitance | charge over swing at the smallest load and the second slew, the larger of the side states |
+| Pin capacitance | charge over swing at the smallest load and the second slew, the larger of the side states that the delay tables simulate, which is not always the largest (X of sp_dca_1 draws more charge with A, CI1 and CI2 high, and XN with them low) |
 | Internal power | supply energy per output edge, less leakage and less the load's CV2 where the supply charged the load |
 | Leakage states | every legal input state, from every source at VDD |
 | Simulator | trapezoidal integration with trtol 1, reltol 1e-4 and chgtol 1e-15, steps of at most 1 ns, 15 ns for each edge to settle (30 ns for sp_xnx2_1, whose restoring devices are small) |
@@ -235,11 +235,12 @@ same in both), gave these figures.
 | Worst setup path, OpenSTA | 1.970 ns at typ and 3.240 ns at slow from the CLK port to carry_reg D1 |
 | Setup and hold slack at the SDC's 5 ns | 3.080 and 0.340 ns at typ, 1.820 and 0.231 ns at slow |
 | Flow | 118 s wall and 2.50 core-minutes on 2 cores, synthesis to merged GDS and reports |
-| Vectors, ngspice | every sum right in both models, worst delay 2543.6 ps (vector 2), period 3.2 ns |
+| Vectors, ngspice | every sum right in both models, worst delay 2543.6 ps (vector 2), period 3.2 ns at typ |
 | OpenSTA against ngspice | 1.358 on the carry of vector 2, above 1.25 and listed |
 
-The SDC's 5 ns clock only guides the flow. The block's period is the one that `sprig vectors` takes from
-ngspice.
+The SDC's 5 ns clock only guides the flow. At the typical corner the block's period is the one that `sprig
+vectors` takes from ngspice. At the slow corner the block fails at that period of 3.2 ns, because the carry
+of Table 1 vector 2 is not captured, and OpenSTA's worst setup path there takes 3.240 ns alone.
 
 ## Sign-off
 

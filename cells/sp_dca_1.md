@@ -116,6 +116,9 @@ The sum through the CI1 inverter is the slowest.
 | CI1 | 8.53 | 8.47 |
 | CI2 | 8.80 | 8.74 |
 
+X and XN are taken in the side states of the delay tables. X draws more charge than the table gives with A,
+CI1 and CI2 high, and XN with them low.
+
 Mean leakage over the legal input states is 309.8 pW at typ and 2087 pW at slow.
 
 ## Carry chain

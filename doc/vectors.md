@@ -1,12 +1,12 @@
 # Table 1 vectors
 
 `sprig vectors table1` runs the six vectors of Table 1 on the routed block csla16_central in two models, the
-gate-level netlist in Icarus Verilog and the extracted layout in ngspice, and sets the clock period from the
-ngspice delays. It then compares the ngspice delay of the last stage's carry with OpenSTA. You run it with
-`make vectors`, which builds the block first, and it writes its results to `build/vectors/`. The command exits
-non-zero when any vector or run fails, when the comparison cannot be made, and when the comparison misses its
-bound while `signoff/pending` has no row `brief:check:sta_against_ngspice`. It prints its core-minutes
-against its share of 15 and does not fail on them.
+gate-level netlist in Icarus Verilog and the extracted layout in ngspice, and sets the clock period of the
+typical corner from the ngspice delays. It then compares the ngspice delay of the last stage's carry with
+OpenSTA. You run it with `make vectors`, which builds the block first, and it writes its results to
+`build/vectors/`. The command exits non-zero when any vector or run fails, when the comparison cannot be made,
+and when the comparison misses its bound while `signoff/pending` has no row `brief:check:sta_against_ngspice`.
+It prints its core-minutes against its share of 15 and does not fail on them.
 
 | No | A | B | CI | {CO, S} |
 |---|---|---|---|---|
@@ -135,7 +135,8 @@ core-minutes, while a CI run held 2 other cores of the machine.
 
 The clock period was 3.2 ns, from 2543.6 ps in vector 2 and the setup of 626.7 ps. The largest setup value
 of the D pins lies at the slowest data transition of the table (2.5 ns) and the sharpest clock, so the period
-holds a wide margin.
+holds a wide margin at the typical corner. The command runs no other corner, and at the slow corner the block
+fails at 3.2 ns.
 
 | Part | Core-minutes |
 |---|---|
